@@ -77,3 +77,11 @@ C {lab_pin.sym} 740 -320 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 360 -320 0 0 {name=l3 sig_type=std_logic lab=cgg}
 C {lab_pin.sym} 620 -130 3 0 {name=l4 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 -180 0 1 {name=l5 sig_type=std_logic lab=vss}
+C {capa.sym} 1000 -200 0 0 {name=Cw_cgg
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1000 -230 1 0 {name=l_Cw_cggp sig_type=std_logic lab=cgg}
+C {lab_pin.sym} 1000 -170 3 0 {name=l_Cw_cggm sig_type=std_logic lab=vss}
+T {estimated wire, 10f} 1020 -215 0 0 0.3 0.3 {}

@@ -110,3 +110,27 @@ C {lab_pin.sym} 860 -450 0 1 {name=l5 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 820 -290 3 0 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 -340 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 640 -340 0 0 {name=l8 sig_type=std_logic lab=g2}
+C {capa.sym} 1300 -200 0 0 {name=Cw_g2
+m=1
+value=20f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1300 -230 1 0 {name=l_Cw_g2p sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1300 -170 3 0 {name=l_Cw_g2m sig_type=std_logic lab=vss}
+T {estimated wire, 20f} 1320 -215 0 0 0.3 0.3 {}
+C {capa.sym} 1500 -200 0 0 {name=Cw_x2
+m=1
+value=20f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1500 -230 1 0 {name=l_Cw_x2p sig_type=std_logic lab=x2}
+C {lab_pin.sym} 1500 -170 3 0 {name=l_Cw_x2m sig_type=std_logic lab=vss}
+T {estimated wire, 20f} 1520 -215 0 0 0.3 0.3 {}
+C {capa.sym} 1700 -200 0 0 {name=Cw_g4
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1700 -230 1 0 {name=l_Cw_g4p sig_type=std_logic lab=g4}
+C {lab_pin.sym} 1700 -170 3 0 {name=l_Cw_g4m sig_type=std_logic lab=vss}
+T {estimated wire, 5f} 1720 -215 0 0 0.3 0.3 {}
