@@ -1,4 +1,4 @@
-Cowbalo ac: gain, S11 and output balance from 0.4 to 2.5 GHz
+Cowbalo ac: gain, S11, output balance and DC margins over 0.4 to 2.5 GHz
 .include harness.sp
 
 Vdd vdd 0 {vdd}
@@ -10,7 +10,14 @@ op
 let iref_ua = i(viref)*1e6
 print iref_ua
 
-ac dec 50 100meg 5g
+* SATURATED DEVICES
+* Every MOS of cowbalo_lna is meant to be saturated. dc_margin.py reads both
+* files, and finds these schematic devices by their nets once extracted.
+echo xcg.xm1 xcg.xm3 xcs.xm2 xcs.xm4 xbias.xmref xbias.xmn1 xbias.xmp0 xbias.xmp1 xbias.xmp2 xbias.xmp3 xbias.xm1r xbias.xm4r xbias.xmr4 xbias.xmr2 > saturated.txt
+show n : vds vdss > dcop.txt
+
+* The linear sweep puts points exactly on both band edges.
+ac lin 211 0.4g 2.5g
 
 * FIGURES OVER THE BAND
 * S11 is taken at the board node, behind the 50 ohm source with a 1 V EMF.
@@ -19,18 +26,11 @@ let gain = db(vdiff/v(pad))
 let s11 = db(2*v(board)/v(src) - 1)
 let imbalance = abs(db(v(outp)/v(outn)))
 let phase_error = abs(180 - abs(cph(v(outp)/v(outn))*180/pi))
-meas ac gain_least min gain from=0.4g to=2.5g
-meas ac gain_most max gain from=0.4g to=2.5g
-meas ac s11_worst max s11 from=0.4g to=2.5g
-meas ac imbalance_worst max imbalance from=0.4g to=2.5g
-meas ac phase_worst max phase_error from=0.4g to=2.5g
-meas ac gain_1ghz find gain at=1g
-
-echo "gain_db = $&gain_least"
-echo "gain_peak_db = $&gain_most"
-echo "gain_1ghz_db = $&gain_1ghz"
-echo "s11_db = $&s11_worst"
-echo "imbalance_db = $&imbalance_worst"
-echo "phase_error_deg = $&phase_worst"
+meas ac gain_db min gain from=0.4g to=2.5g
+meas ac gain_peak_db max gain from=0.4g to=2.5g
+meas ac gain_1ghz_db find gain at=1g
+meas ac s11_db max s11 from=0.4g to=2.5g
+meas ac imbalance_db max imbalance from=0.4g to=2.5g
+meas ac phase_error_deg max phase_error from=0.4g to=2.5g
 .endc
 .end

@@ -10,7 +10,7 @@ import unittest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "ac.sp")
 CASE = os.path.join(ROOT, "tests", "cases", "ac_known", "harness.sp")
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)(\s+at=.*)?$")
 
 
 def read(path):
@@ -18,25 +18,58 @@ def read(path):
         return handle.read()
 
 
-def expected(gain_p, gain_n, pole_hz, pole_on_outn=True):
-    """Figures of the stand-in over 0.4 to 2.5 GHz, by direct evaluation."""
-    frequencies = [0.4e9 * (2.5 / 0.4) ** (k / 2000.0) for k in range(2001)]
-    gains, imbalances, phase_errors = [], [], []
+# STAND-IN VALUES, as in the case's harness
+SOURCE = 50.0
+BLOCK = 5e-12
+INPUT_OHM = 75.0
+INPUT_FARAD = 0.5e-12
+POLE_HZ = 2.5e9
+BAND = (0.4e9, 2.5e9)
+
+
+def expected(gain_p, gain_n, pole_on_outn=True, band=BAND):
+    """Figures of the stand-in over the band, by direct evaluation on a fine grid that holds both edges."""
+    low, high = band
+    frequencies = [low * (high / low) ** (k / 4000.0) for k in range(4001)]
+    gains, s11s, imbalances, phase_errors = [], [], [], []
     for frequency in frequencies:
-        pole = 1.0 / complex(1.0, frequency / pole_hz)
+        omega = 2.0 * math.pi * frequency
+        pole = 1.0 / complex(1.0, frequency / POLE_HZ)
         outp = gain_p * (1.0 if pole_on_outn else pole)
         outn = gain_n * (pole if pole_on_outn else 1.0)
+        load = 1.0 / (1.0 / INPUT_OHM + 1j * omega * INPUT_FARAD) + 1.0 / (1j * omega * BLOCK)
         gains.append(20.0 * math.log10(abs(outp - outn)))
+        s11s.append(20.0 * math.log10(abs((load - SOURCE) / (load + SOURCE))))
         imbalances.append(abs(20.0 * math.log10(abs(outp / outn))))
         phase_errors.append(abs(180.0 - abs(math.degrees(cmath.phase(outp / outn)))))
-    s11 = 20.0 * math.log10(abs((100.0 - 50.0) / (100.0 + 50.0)))
-    return {"gain_db": min(gains), "s11_db": s11, "imbalance_db": max(imbalances),
+    return {"gain_db": min(gains), "s11_db": max(s11s), "imbalance_db": max(imbalances),
             "phase_error_deg": max(phase_errors), "iref_ua": 50.0}
+
+
+# Tight enough to see the band's last 14 MHz missing (0.16 deg of phase, 0.02 dB of
+# imbalance at the top edge, 0.2 dB of S11 at the bottom one).
+TOLERANCE = {"gain_db": 0.005, "s11_db": 0.01, "imbalance_db": 0.005, "phase_error_deg": 0.02,
+             "iref_ua": 0.01}
+
+# SLIPS THAT THE CASE MUST CATCH
+# Each is a change to a copy of the deck, with the figure it must move.
+SLIPS = {
+    "s11 without its factor of 2": ("2*v(board)/v(src)", "v(board)/v(src)", "s11_db"),
+    "s11 taken at the pad": ("2*v(board)/v(src)", "2*v(pad)/v(src)", "s11_db"),
+    "best s11": ("meas ac s11_db max", "meas ac s11_db min", "s11_db"),
+    "best gain": ("meas ac gain_db min", "meas ac gain_db max", "gain_db"),
+    "best imbalance": ("meas ac imbalance_db max", "meas ac imbalance_db min", "imbalance_db"),
+    "best phase": ("meas ac phase_error_deg max", "meas ac phase_error_deg min", "phase_error_deg"),
+    "band cut at the bottom": ("s11 from=0.4g", "s11 from=0.42g", "s11_db"),
+    "band cut at the top": ("phase_error from=0.4g to=2.5g", "phase_error from=0.4g to=2.48g",
+                            "phase_error_deg"),
+    "logarithmic grid": ("ac lin 211 0.4g 2.5g", "ac dec 50 100meg 5g", "phase_error_deg"),
+}
 
 
 class AcDeckTest(unittest.TestCase):
 
-    def run_deck(self, gain_p, gain_n, harness_text=None, pole_on_outn=True):
+    def run_deck(self, gain_p, gain_n, harness_text=None, pole_on_outn=True, deck_text=None):
         folder = tempfile.mkdtemp(prefix="ac_deck_")
         self.addCleanup(shutil.rmtree, folder)
         text = harness_text if harness_text is not None else read(CASE)
@@ -47,7 +80,8 @@ class AcDeckTest(unittest.TestCase):
                         .replace("Cpole outn 0", "Cpole outp 0"))
         with open(os.path.join(folder, "harness.sp"), "w") as handle:
             handle.write(f".param gainp={gain_p} gainn={gain_n} vdd=1.2\n" + text)
-        shutil.copy(DECK, os.path.join(folder, "ac.sp"))
+        with open(os.path.join(folder, "ac.sp"), "w") as handle:
+            handle.write(deck_text if deck_text is not None else read(DECK))
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write("set num_threads=1\n")
         result = subprocess.run(["ngspice", "-b", "ac.sp"], cwd=folder, capture_output=True,
@@ -60,21 +94,18 @@ class AcDeckTest(unittest.TestCase):
         return figures
 
     def check(self, figures, answer):
-        self.assertAlmostEqual(figures["gain_db"], answer["gain_db"], delta=0.02)
-        self.assertAlmostEqual(figures["s11_db"], answer["s11_db"], delta=0.02)
-        self.assertAlmostEqual(figures["imbalance_db"], answer["imbalance_db"], delta=0.02)
-        self.assertAlmostEqual(figures["phase_error_deg"], answer["phase_error_deg"], delta=0.05)
-        self.assertAlmostEqual(figures["iref_ua"], answer["iref_ua"], delta=0.01)
+        for name, tolerance in TOLERANCE.items():
+            self.assertAlmostEqual(figures[name], answer[name], delta=tolerance, msg=name)
 
     # KNOWN ANSWERS
     def test_known_answer(self):
-        self.check(self.run_deck(3.0, -2.5), expected(3.0, -2.5, 25e9))
+        self.check(self.run_deck(3.0, -2.5), expected(3.0, -2.5))
 
     def test_outn_larger(self):
-        self.check(self.run_deck(2.5, -3.0), expected(2.5, -3.0, 25e9))
+        self.check(self.run_deck(2.5, -3.0), expected(2.5, -3.0))
 
     def test_pole_on_outp(self):
-        answer = expected(3.0, -2.5, 25e9, pole_on_outn=False)
+        answer = expected(3.0, -2.5, pole_on_outn=False)
         self.check(self.run_deck(3.0, -2.5, pole_on_outn=False), answer)
 
     def test_in_phase_outputs(self):
@@ -87,6 +118,23 @@ class AcDeckTest(unittest.TestCase):
         double = self.run_deck(3.0, -2.5)
         self.assertAlmostEqual(double["gain_db"] - single["gain_db"], 20.0 * math.log10(2.0),
                                delta=0.01)
+
+    def test_worst_at_both_edges(self):
+        # the case is only worth its slips while its worst values sit on the edges
+        answer = expected(3.0, -2.5)
+        inner = expected(3.0, -2.5, band=(0.42e9, 2.48e9))
+        for name in ("gain_db", "s11_db", "imbalance_db", "phase_error_deg"):
+            self.assertGreater(abs(answer[name] - inner[name]), TOLERANCE[name], name)
+
+    def test_slips_are_caught(self):
+        answer = expected(3.0, -2.5)
+        deck = read(DECK)
+        for slip, (old, new, figure) in SLIPS.items():
+            with self.subTest(slip=slip):
+                self.assertIn(old, deck)
+                figures = self.run_deck(3.0, -2.5, deck_text=deck.replace(old, new))
+                self.assertIn(figure, figures)
+                self.assertGreater(abs(figures[figure] - answer[figure]), TOLERANCE[figure])
 
     # BROKEN INPUT
     def test_missing_output_prints_no_gain(self):

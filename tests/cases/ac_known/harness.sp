@@ -1,9 +1,11 @@
-* known linear stand-in for the amplifier: 100 ohm input, outp = 3 v(pad),
-* outn = -2.5 v(pad) behind a pole at {fpole}
-.param fpole=25g
+* linear stand-in for the amplifier behind a series DC block: input of
+* {rin} ohm in parallel with {cin}, outp = {gainp} v(pad) and
+* outn = {gainn} v(pad) behind a pole at {fpole}
+.param fpole=2.5g cblock=5p rin=75 cin=0.5p
 Rsrc src board 50
-Vblock board pad 0
-Rin pad 0 100
+Cblock board pad {cblock}
+Rin pad 0 {rin}
+Cin pad 0 {cin}
 Iref 0 irefx 50u
 Viref irefx ibias 0
 Rbias ibias 0 1k
