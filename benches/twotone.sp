@@ -11,14 +11,16 @@ Vtone2 src src1 dc 0 sin(0 35.57m 1.0g)
 
 .control
 save v(outp) v(outn) v(xlna.csd) v(xlna.xcs.x2) @n.xlna.xcs.xm2.nsg13_lv_nmos[vdss] @n.xlna.xcs.xm4.nsg13_lv_nmos[vdss]
-tran 2p 60n 0 2p
+* The bias nodes shift under the large signal and settle over about 250 ns,
+* so only the last 50 ns are kept. twotone_iip3.py reads the last two 20 ns
+* windows and gives no figure where their IM3 differs by more than 0.3 dB.
+tran 2p 300n 250n 2p
 
 * CASCODE HEADROOM
-* Taken after the input DC block and the couplings have settled.
 let margin_m2 = 1000*(v(xlna.xcs.x2) - @n.xlna.xcs.xm2.nsg13_lv_nmos[vdss])
 let margin_m4 = 1000*(v(xlna.csd) - v(xlna.xcs.x2) - @n.xlna.xcs.xm4.nsg13_lv_nmos[vdss])
-meas tran m2_least min margin_m2 from=20n to=60n
-meas tran m4_least min margin_m4 from=20n to=60n
+meas tran m2_least min margin_m2 from=260n to=300n
+meas tran m4_least min margin_m4 from=260n to=300n
 echo "m2_vds_margin_mv = $&m2_least"
 echo "m4_vds_margin_mv = $&m4_least"
 

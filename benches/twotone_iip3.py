@@ -14,6 +14,8 @@ POINTS_PER_PERIOD = 5000    # 1 ps grid
 # of the peak, so a bin more than 100 dB under the peak is taken as empty.
 RESOLUTION = 1e-5
 
+SETTLED_DB = 0.3            # largest IM3 change between the two last windows
+
 # TONES IN CYCLES PER COMMON PERIOD
 IM3_LOW = 3
 TONE_LOW = 4
@@ -32,38 +34,52 @@ def read_record(path):
     return record["time"], record["v(outp)"], record["v(outn)"]
 
 
-def measure(path, periods, pin_dbm):
-    times, outp, outn = read_record(path)
-
-    # window of whole common periods
-    span = periods * COMMON_PERIOD
+def window_levels(times, difference, start, periods):
+    """dB levels of the four bins over one window of whole common periods from start."""
     step = COMMON_PERIOD / POINTS_PER_PERIOD
-    count = periods * POINTS_PER_PERIOD
-    start = times[-1] - span
-    if start < times[0] - 1e-3 * step:
-        raise MeasurementError(
-            f"record covers {(times[-1] - times[0]) * 1e9:.4f} ns, shorter than the "
-            f"{span * 1e9:g} ns window of {periods} periods")
-
-    # differential output on a uniform grid
-    difference = [positive - negative for positive, negative in zip(outp, outn)]
-    samples = resample(times, difference, start, step, count)
+    samples = resample(times, difference, start, step, periods * POINTS_PER_PERIOD)
     peak = max(map(abs, samples))
-
-    # single DFT bins
     level = {}
     for cycles in (IM3_LOW, TONE_LOW, TONE_HIGH, IM3_HIGH):
         amplitude = bin_amplitude(samples, cycles * periods)
         if not math.isfinite(amplitude) or amplitude <= RESOLUTION * peak:
             raise MeasurementError(
-                f"amplitude at {gigahertz(cycles)} is {amplitude:.3e} V, "
+                f"amplitude at {gigahertz(cycles)} from {start * 1e9:.4g} ns is {amplitude:.3e} V, "
                 f"zero or more than 100 dB under the peak of the output")
         level[cycles] = 20.0 * math.log10(amplitude)
+    return level
+
+
+def im3_sides(level):
+    return level[IM3_LOW] - level[TONE_LOW], level[IM3_HIGH] - level[TONE_HIGH]
+
+
+def measure(path, periods, pin_dbm):
+    times, outp, outn = read_record(path)
+
+    # two adjacent windows, the later ending at the last point
+    span = periods * COMMON_PERIOD
+    step = COMMON_PERIOD / POINTS_PER_PERIOD
+    start = times[-1] - 2 * span
+    if start < times[0] - 1e-3 * step:
+        raise MeasurementError(
+            f"record covers {(times[-1] - times[0]) * 1e9:.4f} ns, shorter than the two "
+            f"{span * 1e9:g} ns windows of {periods} periods")
+    difference = [positive - negative for positive, negative in zip(outp, outn)]
+    earlier = window_levels(times, difference, start, periods)
+    level = window_levels(times, difference, start + span, periods)
+
+    # An IM3 product that still moves between the windows means the bias has not
+    # settled from the large-signal shift, so no figure is given.
+    drift = max(abs(later - before) for later, before in zip(im3_sides(level), im3_sides(earlier)))
+    if drift > SETTLED_DB:
+        raise MeasurementError(
+            f"IM3 moves by {drift:.3f} dB between the windows ending at {(start + span) * 1e9:.4g} "
+            f"and {times[-1] * 1e9:.4g} ns (at most {SETTLED_DB:g} dB), so the record has not settled")
 
     iip3_low = pin_dbm + (level[TONE_LOW] - level[IM3_LOW]) / 2.0
     iip3_high = pin_dbm + (level[TONE_HIGH] - level[IM3_HIGH]) / 2.0
-    im3_dbc = max(level[IM3_LOW] - level[TONE_LOW], level[IM3_HIGH] - level[TONE_HIGH])
-    return iip3_low, iip3_high, min(iip3_low, iip3_high), im3_dbc
+    return iip3_low, iip3_high, min(iip3_low, iip3_high), max(im3_sides(level)), drift
 
 
 def positive_integer(text):
@@ -84,14 +100,16 @@ def main():
     parser = argparse.ArgumentParser(description="IIP3 from the two-tone transient of the LNA")
     parser.add_argument("--data", help="waveform file (default: twotone.dat in $SIGNOFF_DIR or here)")
     parser.add_argument("--periods", type=positive_integer, default=4,
-                        help="common periods of 5 ns to analyse, ending at the last point (default 4)")
+                        help="common periods of 5 ns in each of the two windows that end at the "
+                             "last point (default 4)")
     parser.add_argument("--pin-dbm", type=finite_number, default=-25.0,
                         help="available input power per tone in dBm (default -25)")
     arguments = parser.parse_args()
 
     path = arguments.data or os.path.join(os.environ.get("SIGNOFF_DIR") or ".", "twotone.dat")
     try:
-        iip3_low, iip3_high, iip3, im3_dbc = measure(path, arguments.periods, arguments.pin_dbm)
+        iip3_low, iip3_high, iip3, im3_dbc, drift = measure(path, arguments.periods,
+                                                            arguments.pin_dbm)
     except MeasurementError as error:
         print(f"twotone_iip3: {error}", file=sys.stderr)
         return 1
@@ -100,6 +118,7 @@ def main():
     print(f"iip3_high_dbm = {iip3_high:.4f}")
     print(f"iip3_dbm = {iip3:.4f}")
     print(f"im3_dbc = {im3_dbc:.4f}")
+    print(f"im3_drift_db = {drift:.4f}")
     return 0
 
 

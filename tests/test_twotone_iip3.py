@@ -8,7 +8,7 @@ import unittest
 from pathlib import Path
 
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "twotone_iip3.py"
-RESULT_NAMES = ["iip3_low_dbm", "iip3_high_dbm", "iip3_dbm", "im3_dbc"]
+RESULT_NAMES = ["iip3_low_dbm", "iip3_high_dbm", "iip3_dbm", "im3_dbc", "im3_drift_db"]
 BIAS = 0.6
 
 # KNOWN CUBIC
@@ -61,7 +61,7 @@ class TwoToneIIP3Test(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory(prefix="twotone_")
-        cls.times = time_grid(20e-9, seed=11)
+        cls.times = time_grid(40e-9, seed=11)
         cls.output = cubic_output(cls.times)
         cls.cubic_path = cls.path("cubic.dat")
         write_record(cls.cubic_path, cls.times, split_output(cls.output))
@@ -169,9 +169,43 @@ class TwoToneIIP3Test(unittest.TestCase):
         write_record(path, self.times, split_output(self.output), names=("v(bbp)", "v(bbn)"))
         self.assertFails(path, "lacks v(outp), v(outn)")
 
+    # SETTLING BETWEEN THE WINDOWS
+    def write_drifting(self, name, growth):
+        """The cubic's IM3 products scaled by (1 + growth t / 40 ns), so the later window reads higher
+        for a positive growth and lower for a negative one."""
+        drive = sinusoids(self.times, [(0.8e9, TONE_AMPLITUDE, 0.0), (1.0e9, TONE_AMPLITUDE, 0.0)])
+        linear = [GAIN * value for value in drive]
+        cubic = [-CUBIC * value ** 3 for value in drive]
+        output = [first + third * (1.0 + growth * instant / 40e-9)
+                  for first, third, instant in zip(linear, cubic, self.times)]
+        path = self.path(name)
+        write_record(path, self.times, split_output(output))
+        return path
+
+    def window_ratio_db(self, growth):
+        # mean scale of the later window over the earlier one
+        return 20.0 * math.log10((1.0 + 0.75 * growth) / (1.0 + 0.25 * growth))
+
+    def test_growing_im3_fails(self):
+        self.assertGreater(self.window_ratio_db(0.1), 0.3)
+        self.assertFails(self.write_drifting("growing.dat", 0.1), "has not settled")
+
+    def test_falling_im3_fails(self):
+        self.assertLess(self.window_ratio_db(-0.1), -0.3)
+        self.assertFails(self.write_drifting("falling.dat", -0.1), "has not settled")
+
+    def test_small_drift_passes(self):
+        ratio = self.window_ratio_db(0.05)
+        self.assertLess(ratio, 0.3)
+        measured = self.measure(self.write_drifting("small_drift.dat", 0.05))
+        self.assertAlmostEqual(measured["im3_drift_db"], ratio, delta=0.02)
+
+    def test_steady_record_has_no_drift(self):
+        self.assertAlmostEqual(self.reference()["im3_drift_db"], 0.0, delta=0.01)
+
     # WINDOW AND FOLDER
     def test_window_ends_at_last_point(self):
-        times = time_grid(25e-9, seed=12)
+        times = time_grid(45e-9, seed=12)
         start_up = [0.3 * math.cos(2.0 * math.pi * 0.6e9 * instant) if instant < 4e-9 else 0.0
                     for instant in times]
         output = [value + extra for value, extra in zip(cubic_output(times), start_up)]
@@ -236,7 +270,7 @@ class TwoToneIIP3Test(unittest.TestCase):
         self.assertFails(path, "time is not increasing")
 
     def test_short_record(self):
-        times = time_grid(19e-9, seed=13)
+        times = time_grid(39e-9, seed=13)
         path = self.path("short.dat")
         write_record(path, times, split_output(cubic_output(times)))
         self.assertFails(path, "shorter than")
