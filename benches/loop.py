@@ -473,6 +473,13 @@ def measure(options):
             runs[injection] = read_result(result)
         ratios[condition] = return_ratio(runs["voltage"], runs["current"])
 
+    # A loop still above unity at an end of the sweep may cross outside it.
+    for condition, (frequency, ratio) in ratios.items():
+        for end, value in ((frequency[0], ratio[0]), (frequency[-1], ratio[-1])):
+            if abs(value) >= 1:
+                raise LoopError(f"{condition}-pin loop gain is {20 * math.log10(abs(value)):.2f} dB "
+                                f"at {end:g} Hz, at or above unity at an end of the sweep")
+
     # margins
     margins = {}
     for condition, (frequency, ratio) in ratios.items():

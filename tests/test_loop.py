@@ -53,7 +53,8 @@ def parallel(a, b):
 
 
 def two_pole(p, f, pin):
-    return p["gm1"] * p["r0"] * lowpass(f, p["r1"], p["c1"]) * lowpass(f, p["r2"], p["c2"] + p["cg1"])
+    return (p["gm1"] * p["r0"] * highpass(f, p["rh1"], p["ch1"]) * lowpass(f, p["r1"], p["c1"])
+            * lowpass(f, p["r2"], p["c2"] + p["cg1"]))
 
 
 def low_worse(p, f, pin):
@@ -67,13 +68,13 @@ def high_worse(p, f, pin):
 
 
 def pin_voltage(p, f, pin):
-    return (p["gm1"] * parallel(p["rin"], pin) * lowpass(f, p["r1"], p["c1"])
+    return (p["gm1"] * parallel(p["rin"], pin) * highpass(f, p["rh1"], p["ch1"]) * lowpass(f, p["r1"], p["c1"])
             * lowpass(f, p["r2"], p["c2"] + p["cg1"]))
 
 
 def pin_current(p, f, pin):
     share = p["rs"] / (p["rs"] + parallel(p["rin"], pin))
-    return (p["gm1"] * p["r0"] * share * lowpass(f, p["r1"], p["c1"])
+    return (p["gm1"] * p["r0"] * share * highpass(f, p["rh1"], p["ch1"]) * lowpass(f, p["r1"], p["c1"])
             * lowpass(f, p["r2"], p["c2"] + p["cg1"]))
 
 
@@ -154,7 +155,8 @@ class LoopMeasure(unittest.TestCase):
 
     def test_two_pole_from_signoff_variables(self):
         expected = self.check("loop_two_pole", two_pole, environment=True)
-        self.assertAlmostEqual(expected["open"][0][1], 59.3, delta=0.1)
+        self.assertEqual(len(expected["open"]), 2)
+        self.assertAlmostEqual(expected["open"][-1][1], 59.3, delta=0.1)
 
     def test_flat_netlist(self):
         self.check("loop_flat", two_pole)
@@ -194,6 +196,16 @@ class LoopFailures(unittest.TestCase):
 
     def test_gate_cell_placed_twice(self):
         self.check_fails(run_bench("loop_placed_twice"), "placed 2 times")
+
+    def test_above_unity_at_the_bottom(self):
+        self.check_fails(run_bench("loop_dc_gain"), "at 1000 Hz, at or above unity")
+
+    def test_above_unity_at_the_top(self):
+        self.check_fails(run_bench("loop_top_open"), "at 5e+10 Hz, at or above unity")
+
+    def test_ignored_line_found_in_the_log(self):
+        # ngspice exits 0 here and simulates without the line, so only the log shows it
+        self.check_fails(run_bench("loop_ignored_line"), "is not a valid capacitor")
 
     def test_no_unity_crossing(self):
         self.check_fails(run_bench("loop_low_gain"), "never crosses unity")

@@ -1,12 +1,13 @@
 * two-pole loop of loop_two_pole with the gate cell in an included file
 .param gm1=10m cg1=0.5p r0=1k
-.param r1=1k c1=15.9155p r2=1k c2=1.0915p
+.param r1=1k c1=15.9155p r2=1k c2=1.0915p rh1=1k ch1=1.59155n
 
 .include cells/cg_stage.sp
 
 .subckt cowbalo_lna vdd vss rfin outp outn ibias
 X1 fb d vss cg_stage
-Xpole d fb vss lowpass r={r1} c={c1}
+Xcouple d dh vss highpass r={rh1} c={ch1}
+Xpole dh fb vss lowpass r={r1} c={c1}
 Rin rfin vss 200
 Rbias ibias vss 10k
 Eoutp outp vss d vss 1

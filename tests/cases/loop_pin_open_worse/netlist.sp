@@ -1,7 +1,7 @@
-* two-pole loop through the pin, T = gm1 (rin || rpin) LP(r1 c1) LP(r2, c2 + cg1)
+* two-pole loop through the pin, T = gm1 (rin || rpin) HP(rh1 ch1) LP(r1 c1) LP(r2, c2 + cg1)
 * the open pin leaves rin alone, so the open-pin gain is larger
 .param gm1=50m cg1=1f rin=200
-.param r1=1k c1=15.9155p r2=1k c2=1.5905p
+.param r1=1k c1=15.9155p r2=1k c2=1.5905p rh1=1k ch1=1.59155n
 
 * CG STAGE
 .subckt cg_stage rfin cgg vss
@@ -11,7 +11,8 @@ XM1 rfin cgg vss vss sg13_lv_nmos gm={gm1} cg={cg1}
 .subckt cowbalo_lna vdd vss rfin outp outn ibias
 X1 rfin cgg vss cg_stage
 Rin rfin vss {rin}
-Xlp1 rfin fb vss lowpass r={r1} c={c1}
+Xcouple rfin rh vss highpass r={rh1} c={ch1}
+Xlp1 rh fb vss lowpass r={r1} c={c1}
 Xfb fb cgg vss lowpass r={r2} c={c2}
 Rbias ibias vss 10k
 Eoutp outp vss rfin vss 1

@@ -1,8 +1,8 @@
 * two-pole loop sensing the current into the pin,
-* T = gm1 r0 rs / (rs + (rin || rpin)) LP(r1 c1) LP(r2, c2 + cg1)
+* T = gm1 r0 rs / (rs + (rin || rpin)) HP(rh1 ch1) LP(r1 c1) LP(r2, c2 + cg1)
 * the 50 ohm source draws more current, so the gain with the source is larger
 .param gm1=18.3333m cg1=1f r0=1k rs=50 rin=250
-.param r1=1k c1=15.9155p r2=1k c2=1.5905p
+.param r1=1k c1=15.9155p r2=1k c2=1.5905p rh1=1k ch1=1.59155n
 
 * CG STAGE
 .subckt cg_stage d cgg vss
@@ -16,7 +16,8 @@ Edrv nd vss d vss 1
 Rs nd rfin {rs}
 Rin rfin vss {rin}
 Esense ns vss nd rfin 1
-Xlp1 ns fb vss lowpass r={r1} c={c1}
+Xcouple ns nh vss highpass r={rh1} c={ch1}
+Xlp1 nh fb vss lowpass r={r1} c={c1}
 Xfb fb cgg vss lowpass r={r2} c={c2}
 Rbias ibias vss 10k
 Eoutp outp vss d vss 1

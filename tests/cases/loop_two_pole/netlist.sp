@@ -1,7 +1,7 @@
-* two-pole loop, T = gm1 r0 / ((1 + s r1 c1) (1 + s r2 (c2 + cg1)))
+* two-pole loop behind an AC coupling, T = gm1 r0 HP(rh1 ch1) / ((1 + s r1 c1) (1 + s r2 (c2 + cg1)))
 * the gate capacitance is a third of the node capacitance, so loading at the break counts
 .param gm1=10m cg1=0.5p r0=1k
-.param r1=1k c1=15.9155p r2=1k c2=1.0915p
+.param r1=1k c1=15.9155p r2=1k c2=1.0915p rh1=1k ch1=1.59155n
 
 * CG STAGE
 .subckt cg_stage fb d vss
@@ -12,7 +12,8 @@ Xfb fb cgg vss lowpass r={r2} c={c2}
 
 .subckt cowbalo_lna vdd vss rfin outp outn ibias
 X1 fb d vss cg_stage
-Xpole d fb vss lowpass r={r1} c={c1}
+Xcouple d dh vss highpass r={rh1} c={ch1}
+Xpole dh fb vss lowpass r={r1} c={c1}
 Rin rfin vss 200
 Rbias ibias vss 10k
 Eoutp outp vss d vss 1
