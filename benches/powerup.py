@@ -129,6 +129,22 @@ def measure(path, tone_hz, idle_from, idle_to, cycles, settle_pct):
     return gain_db, power_mw, settled * 1e6, -final * 1e3
 
 
+def read_window(path):
+    try:
+        with open(path, encoding="utf-8") as handle:
+            words = handle.read().split()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"cannot read the idle window {path}: {error}")
+    try:
+        idle_from, idle_to = map(float, words)
+    except ValueError:
+        raise MeasurementError(f"{path} must hold the idle window's start and end in seconds, "
+                               f"found: {' '.join(words) or 'nothing'}")
+    if not (math.isfinite(idle_from) and math.isfinite(idle_to)) or idle_to <= idle_from:
+        raise MeasurementError(f"{path} gives an idle window from {idle_from:g} to {idle_to:g} s")
+    return idle_from, idle_to
+
+
 def positive_integer(text):
     value = int(text)
     if value < 1:
@@ -143,35 +159,27 @@ def positive_number(text):
     return value
 
 
-def finite_number(text):
-    value = float(text)
-    if not math.isfinite(value):
-        raise argparse.ArgumentTypeError("must be finite")
-    return value
-
-
 def main():
     parser = argparse.ArgumentParser(description="gain, power and settling of the LNA from power-up")
     parser.add_argument("--data", help="waveform file (default: func.dat in $SIGNOFF_DIR or here)")
     parser.add_argument("--tone-ghz", type=positive_number, default=1.0,
                         help="tone frequency in GHz (default 1.0)")
-    parser.add_argument("--idle-from-us", type=finite_number, default=0.55,
-                        help="start of the idle window in us (default 0.55)")
-    parser.add_argument("--idle-to-us", type=finite_number, default=0.60,
-                        help="end of the idle window in us (default 0.60)")
+    parser.add_argument("--window",
+                        help="file with the idle window's start and end in seconds, as the deck "
+                             "writes it (default: func_window.txt beside the waveform file)")
     parser.add_argument("--cycles", type=positive_integer, default=40,
                         help="whole tone cycles for the gain, ending at the last point (default 40)")
     parser.add_argument("--settle-pct", type=positive_number, default=1.0,
                         help="settling band around the idle current in percent (default 1.0)")
     arguments = parser.parse_args()
-    if arguments.idle_to_us <= arguments.idle_from_us:
-        parser.error("--idle-to-us must be later than --idle-from-us")
 
     path = arguments.data or os.path.join(os.environ.get("SIGNOFF_DIR") or ".", "func.dat")
+    window = arguments.window or os.path.join(os.path.dirname(path), "func_window.txt")
     try:
+        idle_from, idle_to = read_window(window)
         gain_db, power_mw, settle_us, idle_ma = measure(
-            path, arguments.tone_ghz * 1e9, arguments.idle_from_us * 1e-6,
-            arguments.idle_to_us * 1e-6, arguments.cycles, arguments.settle_pct)
+            path, arguments.tone_ghz * 1e9, idle_from, idle_to, arguments.cycles,
+            arguments.settle_pct)
     except MeasurementError as error:
         print(f"powerup: {error}", file=sys.stderr)
         return 1

@@ -18,6 +18,7 @@ COLUMNS = ("v(vdd)", "i(vdd)", "v(pad)", "v(outp)", "v(outn)")
 RAMP = 0.5e-6
 TONE_START = 0.6e-6
 STOP = 0.66e-6
+IDLE_WINDOW = "5.5E-07 6E-07\n"     # written by the deck as ngspice echoes it
 TONE_HZ = 1e9
 
 # KNOWN SIGNALS
@@ -96,6 +97,7 @@ class PowerUpTest(unittest.TestCase):
         cls.columns = columns_of(cls.times)
         cls.standard_path = cls.path("standard.dat")
         write_record(cls.standard_path, cls.times, cls.columns)
+        Path(cls.path("func_window.txt")).write_text(IDLE_WINDOW)
 
     @classmethod
     def tearDownClass(cls):
@@ -310,6 +312,7 @@ class PowerUpTest(unittest.TestCase):
         with tempfile.TemporaryDirectory(prefix="powerup_run_") as run, \
                 tempfile.TemporaryDirectory(prefix="powerup_elsewhere_") as elsewhere:
             write_record(os.path.join(run, "func.dat"), self.times, self.columns)
+            Path(run, "func_window.txt").write_text(IDLE_WINDOW)
             environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
             here = self.parse(self.run_script(environment=environment, folder=run))
             environment["SIGNOFF_DIR"] = run
@@ -365,8 +368,29 @@ class PowerUpTest(unittest.TestCase):
     def test_idle_window_not_covered(self):
         late = [instant for instant in self.times if instant >= 0.56e-6]
         self.assertFails(self.write("late_start.dat", times=late), "does not cover the idle window")
-        self.assertFails(self.standard_path, "does not cover the idle window",
-                         "--idle-from-us", "0.6", "--idle-to-us", "0.7")
+        window = self.path("late_window.txt")
+        Path(window).write_text("0.6e-6 0.7e-6\n")
+        self.assertFails(self.standard_path, "does not cover the idle window", "--window", window)
+
+    # IDLE WINDOW FROM THE DECK
+    def test_window_moves_the_power(self):
+        window = self.path("early_window.txt")
+        Path(window).write_text("0.30e-6 0.35e-6\n")
+        measured = self.measure(self.standard_path, "--window", window)
+        self.assertNotAlmostEqual(measured["idle_ma"], self.reference()["idle_ma"], places=3)
+
+    def test_missing_window_fails(self):
+        with tempfile.TemporaryDirectory(prefix="powerup_nowindow_") as folder:
+            path = os.path.join(folder, "func.dat")
+            write_record(path, self.times, self.columns)
+            self.assertFails(path, "cannot read the idle window")
+
+    def test_garbled_window_fails(self):
+        for text in ("1.0e-6\n", "1.0e-6 1.2x-6\n", "1.2e-6 1.0e-6\n", "nan 1.0e-6\n"):
+            with self.subTest(text=text):
+                window = self.path("bad_window.txt")
+                Path(window).write_text(text)
+                self.assertFails(self.standard_path, "bad_window.txt", "--window", window)
 
 
 if __name__ == "__main__":
