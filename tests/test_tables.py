@@ -1,0 +1,124 @@
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "tables.py"
+CASE = ROOT / "tests" / "cases" / "tables"
+
+
+def parse_table(text):
+    """Rows of the list-table in a written file, the header first."""
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("   * - "):
+            rows.append([line[len("   * - "):]])
+        elif line.startswith("     - "):
+            rows[-1].append(line[len("     - "):])
+    return rows
+
+
+class TablesTest(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp(prefix="tables_"))
+        self.addCleanup(shutil.rmtree, self.folder)
+
+    def run_tables(self, kind, *arguments, corners="hot,cold"):
+        out = self.folder / "table.rst"
+        command = [sys.executable, str(SCRIPT), kind, "--limits", str(CASE / "limits.toml"),
+                   "--corners", corners, "--out", str(out), "--title", "Table", *arguments]
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+        return done, (parse_table(out.read_text()) if done.returncode == 0 else None)
+
+    def table(self, kind, *arguments, **options):
+        done, rows = self.run_tables(kind, *arguments, **options)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        return {row[0]: row[1:] for row in rows}
+
+    def assertFails(self, reason, kind, *arguments, **options):
+        done, _ = self.run_tables(kind, *arguments, **options)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn(reason, done.stderr)
+
+    def values(self, text):
+        path = self.folder / "values.csv"
+        path.write_text(text)
+        return str(path)
+
+    # WORST PER CORNER
+    def test_signoff_worst_and_status(self):
+        rows = self.table("signoff", "--values", str(CASE / "values.csv"))
+        self.assertEqual(rows["Row"], ["Limit", "hot", "cold", "Status"])
+        self.assertEqual(rows["gain"], ["at least 13", "13.50", "12.50", "missed at cold"])
+        self.assertEqual(rows["imbalance"], ["at most 1", "0.60", "1.30", "missed at cold"])
+        self.assertEqual(rows["nf_stretch"], ["at most 3.5", "3.80", "3.10", "missed (stretch) at hot"])
+        self.assertNotIn("power", rows)
+
+    def test_signoff_worst_in_both_orders(self):
+        lines = (CASE / "values.csv").read_text().splitlines()
+        reversed_rows = self.table("signoff", "--values", self.values("\n".join([lines[0]] + lines[:0:-1]) + "\n"))
+        self.assertEqual(reversed_rows["imbalance"][1:3], ["0.60", "1.30"])
+        for order in (("13.9", "13.2"), ("13.2", "13.9")):
+            text = ("row,where,value,unit,netlist\n"
+                    f"gain,hot sample 1,{order[0]},dB,schematic\ngain,hot sample 2,{order[1]},dB,schematic\n")
+            rows = self.table("signoff", "--values", self.values(text), corners="hot")
+            self.assertEqual(rows["gain"], ["at least 13", "13.20", "met"])
+
+    # MISMATCH SPREAD
+    def test_mismatch_known_spread(self):
+        rows = self.run_tables("mismatch", "--values", str(CASE / "values.csv"), "--rows", "imbalance")[1]
+        self.assertEqual(rows[0], ["Row", "Corner", "Samples", "Mean", "Sigma", "Greatest", "Least"])
+        self.assertEqual(rows[1], ["imbalance", "hot", "3", "0.400", "0.200", "0.600", "0.200"])
+        self.assertEqual(rows[2], ["imbalance", "cold", "3", "0.700", "0.600", "1.300", "0.100"])
+
+    def test_mismatch_needs_samples(self):
+        self.assertFails("too few for a sigma", "mismatch", "--values", str(CASE / "values.csv"),
+                         "--rows", "gain")
+
+    # RUN FOLDERS
+    def test_runs_read_from_logs(self):
+        rows = self.table("runs", "--runs", str(CASE / "runs.{bench}"), "--figures", "ac.dc_margin_mv")
+        self.assertEqual(rows["gain"], ["at least 13", "13.50", "12.50", "missed at cold"])
+        self.assertEqual(rows["imbalance"], ["at most 1", "0.20", "1.30", "missed at cold"])
+        self.assertEqual(rows["power"], ["at most 12", "6.50", "12.50", "missed at cold"])
+        self.assertEqual(rows["ac.dc_margin_mv"], ["printed", "85.00", "-12.50", "printed"])
+        self.assertNotIn("nf_stretch", rows)
+
+    def test_runs_missing_corner_fails(self):
+        self.assertFails("has no run at warm", "runs", "--runs", str(CASE / "runs.{bench}"),
+                         corners="hot,warm")
+
+    def test_runs_missing_figure_fails(self):
+        self.assertFails("prints no nothing_db", "runs", "--runs", str(CASE / "runs.{bench}"),
+                         "--figures", "ac.nothing_db")
+
+    def test_runs_repeated_figure_fails(self):
+        runs = self.folder / "runs.ac"
+        shutil.copytree(CASE / "runs.ac", runs)
+        log = runs / "spec" / "ac" / "hot" / "post.log"
+        log.write_text(log.read_text() + "gain_db = 14.0\n")
+        self.assertFails("prints gain_db twice", "runs", "--runs", str(self.folder / "runs.{bench}"))
+
+    # BROKEN INPUT
+    def test_missing_values_fail(self):
+        self.assertFails("cannot read", "signoff", "--values", str(self.folder / "absent.csv"))
+
+    def test_garbled_values_fail(self):
+        header = "row,where,value,unit,netlist\n"
+        for text, reason in ((header + "gain,hot,13.x,dB,schematic\n", "not a number"),
+                             (header + "gain,hot,13.5,dB\n", "has 4 fields"),
+                             (header + "gain,hot corner,13.5,dB,schematic\n", "names the place"),
+                             (header + "gain,hot,nan,dB,schematic\n", "gives gain as nan"),
+                             (header + "noise,hot,3.0,dB,schematic\n", "which the limits do not hold"),
+                             ("row,value\ngain,13.5\n", "does not start with the header"),
+                             (header, "holds no value")):
+            with self.subTest(reason=reason):
+                self.assertFails(reason, "signoff", "--values", self.values(text))
+
+
+if __name__ == "__main__":
+    unittest.main()
