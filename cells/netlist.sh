@@ -24,11 +24,8 @@ esac
 # ENVIRONMENT
 cells=$(cd "$(dirname "$0")" && pwd) || exit 1
 : "${PDK_ROOT:=/opt/pdk}"
-# The kit xschemrc builds its library and model paths from $PDK, so a value
-# left over from another kit must not reach it.
-PDK=ihp-sg13g2
-export PDK_ROOT PDK
-rcfile=$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc
+export PDK_ROOT
+rcfile=$cells/xschemrc
 
 mkdir -p "$HOME/.xschem" "$outdir" || exit 1
 outdir=$(cd "$outdir" && pwd) || exit 1
