@@ -9,6 +9,7 @@ import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "ac.sp")
+SWEEP = os.path.join(ROOT, "benches", "ac_sweep.sp")
 CASE = os.path.join(ROOT, "tests", "cases", "ac_known", "harness.sp")
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)(\s+at=.*)?$")
 
@@ -69,7 +70,7 @@ SLIPS = {
 
 class AcDeckTest(unittest.TestCase):
 
-    def run_deck(self, gain_p, gain_n, harness_text=None, pole_on_outn=True, deck_text=None):
+    def run_deck(self, gain_p, gain_n, harness_text=None, pole_on_outn=True, sweep_text=None):
         folder = tempfile.mkdtemp(prefix="ac_deck_")
         self.addCleanup(shutil.rmtree, folder)
         text = harness_text if harness_text is not None else read(CASE)
@@ -80,8 +81,9 @@ class AcDeckTest(unittest.TestCase):
                         .replace("Cpole outn 0", "Cpole outp 0"))
         with open(os.path.join(folder, "harness.sp"), "w") as handle:
             handle.write(f".param gainp={gain_p} gainn={gain_n} vdd=1.2\n" + text)
-        with open(os.path.join(folder, "ac.sp"), "w") as handle:
-            handle.write(deck_text if deck_text is not None else read(DECK))
+        shutil.copy(DECK, os.path.join(folder, "ac.sp"))
+        with open(os.path.join(folder, "ac_sweep.sp"), "w") as handle:
+            handle.write(sweep_text if sweep_text is not None else read(SWEEP))
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write("set num_threads=1\n")
         result = subprocess.run(["ngspice", "-b", "ac.sp"], cwd=folder, capture_output=True,
@@ -128,11 +130,11 @@ class AcDeckTest(unittest.TestCase):
 
     def test_slips_are_caught(self):
         answer = expected(3.0, -2.5)
-        deck = read(DECK)
+        sweep = read(SWEEP)
         for slip, (old, new, figure) in SLIPS.items():
             with self.subTest(slip=slip):
-                self.assertIn(old, deck)
-                figures = self.run_deck(3.0, -2.5, deck_text=deck.replace(old, new))
+                self.assertIn(old, sweep)
+                figures = self.run_deck(3.0, -2.5, sweep_text=sweep.replace(old, new))
                 self.assertIn(figure, figures)
                 self.assertGreater(abs(figures[figure] - answer[figure]), TOLERANCE[figure])
 
