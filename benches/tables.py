@@ -166,6 +166,24 @@ def run_values(base, rows, corners):
 
 # TABLES
 
+def markdown(header, lines):
+    out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    return out + ["| " + " | ".join(cells) + " |" for cells in lines]
+
+
+def insert(path, marker, table):
+    """Replace the lines between <!-- begin MARKER --> and <!-- end MARKER --> of a file."""
+    begin, end = f"<!-- begin {marker} -->", f"<!-- end {marker} -->"
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error}")
+    if lines.count(begin) != 1 or lines.count(end) != 1 or lines.index(begin) > lines.index(end):
+        raise TableError(f"{path} must hold {begin} once and {end} once after it")
+    lines[lines.index(begin) + 1:lines.index(end)] = table
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def grid(header, lines):
     out = [".. list-table::", "   :header-rows: 1", ""]
     for cells in [header] + lines:
@@ -174,14 +192,15 @@ def grid(header, lines):
     return out
 
 
-def corner_table(found, rows, corners):
+def corner_table(found, rows, corners, layout=grid, views=None):
     lines = []
     for row in rows.values():
         present = [corner for corner in corners if (row.name, corner) in found]
         if not present:
             continue
-        cells = [row.name, row.limit()]
+        cells = [row.name, row.limit()] + ([views.get(row.name, "")] if views is not None else [])
         cells += [f"{found[(row.name, corner)]:.2f}" if corner in present else "" for corner in corners]
+        figures = cells[-len(corners):]
         missed = [corner for corner in present if not row.meets(found[(row.name, corner)])]
         absent = [corner for corner in corners if corner not in present]
         if row.printed:
@@ -195,7 +214,8 @@ def corner_table(found, rows, corners):
         lines.append(cells)
     if not lines:
         raise TableError("no row has a value at these corners")
-    return grid(["Row", "Limit", *corners, "Status"], lines)
+    header = ["Row", "Limit"] + (["View"] if views is not None else [])
+    return layout(header + [*corners, "Status"], lines)
 
 
 def mismatch_table(values, names, corners):
@@ -219,11 +239,16 @@ def main():
     parser.add_argument("--corners", required=True, help="corners in table order, comma separated")
     parser.add_argument("--rows", help="rows of the mismatch table, comma separated")
     parser.add_argument("--figures", default="", help="more figures of the runs, BENCH.NAME, comma separated")
-    parser.add_argument("--out", required=True, help="file to write the table into")
-    parser.add_argument("--title", required=True)
+    parser.add_argument("--out", help="file to write the table into")
+    parser.add_argument("--title", default="")
     parser.add_argument("--intro", default="", help="paragraph above the table")
+    parser.add_argument("--insert", help="Markdown file whose marked lines the table replaces, "
+                                         "between <!-- begin MARKER --> and <!-- end MARKER -->")
+    parser.add_argument("--marker", default="results")
     arguments = parser.parse_args()
     corners = arguments.corners.split(",")
+    if not arguments.insert and not (arguments.out and arguments.title):
+        parser.error("give --out and --title, or --insert")
     try:
         rows = read_limits(arguments.limits)
         values = [value for path in arguments.values for value in read_values(path)]
@@ -235,11 +260,23 @@ def main():
         elif not values:
             raise TableError(f"a {arguments.kind} table needs --values")
         elif arguments.kind == "signoff":
-            table = corner_table(worst_by_corner(values, rows), rows, corners)
+            views = {}
+            for row, *_, view in values:
+                views.setdefault(row, set()).add(view)
+            table = corner_table(worst_by_corner(values, rows), rows, corners,
+                                 markdown if arguments.insert else grid,
+                                 {row: ", ".join(sorted(names)) for row, names in views.items()})
         else:
             if not arguments.rows:
                 raise TableError("the mismatch table needs --rows")
             table = mismatch_table(values, arguments.rows.split(","), corners)
+    except TableError as error:
+        print(f"tables: {error}", file=sys.stderr)
+        return 1
+    try:
+        if arguments.insert:
+            insert(arguments.insert, arguments.marker, ([arguments.intro, ""] if arguments.intro else []) + table)
+            return 0
     except TableError as error:
         print(f"tables: {error}", file=sys.stderr)
         return 1

@@ -32,7 +32,7 @@ class TablesTest(unittest.TestCase):
         command = [sys.executable, str(SCRIPT), kind, "--limits", str(CASE / "limits.toml"),
                    "--corners", corners, "--out", str(out), "--title", "Table", *arguments]
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
-        return done, (parse_table(out.read_text()) if done.returncode == 0 else None)
+        return done, (parse_table(out.read_text()) if done.returncode == 0 and out.exists() else None)
 
     def table(self, kind, *arguments, **options):
         done, rows = self.run_tables(kind, *arguments, **options)
@@ -52,21 +52,22 @@ class TablesTest(unittest.TestCase):
     # WORST PER CORNER
     def test_signoff_worst_and_status(self):
         rows = self.table("signoff", "--values", str(CASE / "values.csv"))
-        self.assertEqual(rows["Row"], ["Limit", "hot", "cold", "Status"])
-        self.assertEqual(rows["gain"], ["at least 13", "13.50", "12.50", "missed at cold"])
-        self.assertEqual(rows["imbalance"], ["at most 1", "0.60", "1.30", "missed at cold"])
-        self.assertEqual(rows["nf_stretch"], ["at most 3.5", "3.80", "3.10", "missed (stretch) at hot"])
+        self.assertEqual(rows["Row"], ["Limit", "View", "hot", "cold", "Status"])
+        self.assertEqual(rows["gain"], ["at least 13", "schematic", "13.50", "12.50", "missed at cold"])
+        self.assertEqual(rows["imbalance"], ["at most 1", "extracted", "0.60", "1.30", "missed at cold"])
+        self.assertEqual(rows["nf_stretch"], ["at most 3.5", "schematic", "3.80", "3.10",
+                                              "missed (stretch) at hot"])
         self.assertNotIn("power", rows)
 
     def test_signoff_worst_in_both_orders(self):
         lines = (CASE / "values.csv").read_text().splitlines()
         reversed_rows = self.table("signoff", "--values", self.values("\n".join([lines[0]] + lines[:0:-1]) + "\n"))
-        self.assertEqual(reversed_rows["imbalance"][1:3], ["0.60", "1.30"])
+        self.assertEqual(reversed_rows["imbalance"][2:4], ["0.60", "1.30"])
         for order in (("13.9", "13.2"), ("13.2", "13.9")):
             text = ("row,where,value,unit,netlist\n"
                     f"gain,hot sample 1,{order[0]},dB,schematic\ngain,hot sample 2,{order[1]},dB,schematic\n")
             rows = self.table("signoff", "--values", self.values(text), corners="hot")
-            self.assertEqual(rows["gain"], ["at least 13", "13.20", "met"])
+            self.assertEqual(rows["gain"], ["at least 13", "schematic", "13.20", "met"])
 
     # MISMATCH SPREAD
     def test_mismatch_known_spread(self):
@@ -102,6 +103,24 @@ class TablesTest(unittest.TestCase):
         log = runs / "spec" / "ac" / "hot" / "post.log"
         log.write_text(log.read_text() + "gain_db = 14.0\n")
         self.assertFails("prints gain_db twice", "runs", "--runs", str(self.folder / "runs.{bench}"))
+
+    # MARKDOWN INSERTED IN A FILE
+    def test_insert_between_markers(self):
+        page = self.folder / "page.md"
+        page.write_text("# Page\n<!-- begin results -->\nold table\n<!-- end results -->\nafter\n")
+        done, _ = self.run_tables("signoff", "--values", str(CASE / "values.csv"), "--insert", str(page),
+                                  "--intro", "From the run.")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        lines = page.read_text().splitlines()
+        self.assertEqual(lines[:3], ["# Page", "<!-- begin results -->", "From the run."])
+        self.assertIn("| gain | at least 13 | schematic | 13.50 | 12.50 | missed at cold |", lines)
+        self.assertNotIn("old table", lines)
+        self.assertEqual(lines[-2:], ["<!-- end results -->", "after"])
+
+    def test_insert_without_markers_fails(self):
+        page = self.folder / "page.md"
+        page.write_text("# Page\n<!-- begin results -->\n")
+        self.assertFails("must hold", "signoff", "--values", str(CASE / "values.csv"), "--insert", str(page))
 
     # BROKEN INPUT
     def test_missing_values_fail(self):
