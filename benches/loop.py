@@ -213,30 +213,49 @@ def unused_name(base, taken):
     return name
 
 
-def split_gate(lines, gate):
+def split_gate(lines, gates):
+    """Netlists with every given gate moved to the probe node, which the probe sources
+    join to the net after the first of them."""
     taken = {token.lower() for line in lines for token in line.tokens}
     node = unused_name(PROBE_GATE, taken)
     vname = unused_name(PROBE_V, taken)
     iname = unused_name(PROBE_I, taken)
-    net = gate.tokens[2]
+    net = gates[0].tokens[2]
 
-    tokens = list(gate.tokens)
-    tokens[2] = node
-    split_line = " ".join(tokens)
+    split_lines = {}
+    for gate in gates:
+        tokens = list(gate.tokens)
+        tokens[2] = node
+        split_lines[id(gate)] = " ".join(tokens)
 
     def netlist(injection):
         vac, iac = (1, 0) if injection == "voltage" else (0, 1)
         out = []
         for line in lines:
-            if line is gate:
-                out.append(split_line)
+            if id(line) not in split_lines:
+                out.append(line.text)
+                continue
+            out.append(split_lines[id(line)])
+            if line is gates[0]:
                 out.append(f"{vname} {node} {net} dc 0 ac {vac}")
                 out.append(f"{iname} 0 {net} dc 0 ac {iac}")
-            else:
-                out.append(line.text)
         return "\n".join(out) + "\n"
 
     return netlist, node, vname
+
+
+def one_device(gates, source):
+    """The gates on the net must be the fingers of one device: the same cell, subcircuit,
+    bulk and pair of channel nets. An extractor writes each finger as its own line."""
+    def signature(line):
+        nodes = [token.lower() for token in line.tokens[1:5]]
+        cell = instance_cell(line.tokens)[0] if line.tokens[0][0].lower() == "x" else line.tokens[5].lower()
+        return (line.scope, cell, frozenset((nodes[0], nodes[2])), nodes[3])
+    kinds = {signature(line) for line in gates}
+    if len(kinds) != 1:
+        listed = ", ".join(f"{line.tokens[0]} in {line.scope or 'top level'}" for line in gates)
+        raise LoopError(f"expected the gates on net {gates[0].tokens[2]} to be one device, found "
+                        f"{len(kinds)} devices: {listed}")
 
 
 # DECKS
@@ -435,10 +454,9 @@ def measure(options):
     netlist_lines = logical_lines(netlist_source, netlist_path.name)
     harness_lines = logical_lines(harness, harness_path.name)
     gates = mos_gates(netlist_lines, options.net, netlist_path.name)
-    if len(gates) != 1:
-        listed = ", ".join(f"{line.tokens[0]} in {line.scope or 'top level'}" for line in gates)
-        raise LoopError(f"expected exactly one MOS gate on net {options.net}, "
-                        f"found {len(gates)}{': ' + listed if listed else ''}")
+    if not gates:
+        raise LoopError(f"expected one MOS device on net {options.net}, found 0")
+    one_device(gates, netlist_path.name)
     gate = gates[0]
     if gate.scope is None:
         path = []
@@ -449,9 +467,9 @@ def measure(options):
             raise LoopError(f"subcircuit {gate.scope} holding {gate.tokens[0]} is placed "
                             f"{len(found)} times in the harness hierarchy, expected once")
         path = found[0]
-    netlist, node, vname = split_gate(netlist_lines, gate)
+    netlist, node, vname = split_gate(netlist_lines, gates)
     vectors = vector_names(path, node, vname)
-    print(f"loop: split gate of {gate.tokens[0]} on net {gate.tokens[2]} "
+    print(f"loop: split gate of {gate.tokens[0]} ({len(gates)} finger lines) on net {gate.tokens[2]} "
           f"in {gate.scope or 'top level'}, probe at {vectors[0]}", file=sys.stderr)
 
     # simulate

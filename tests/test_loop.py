@@ -161,6 +161,9 @@ class LoopMeasure(unittest.TestCase):
     def test_flat_netlist(self):
         self.check("loop_flat", two_pole)
 
+    def test_device_as_finger_lines(self):
+        self.check("loop_fingers", two_pole)
+
     def test_gate_in_included_cell(self):
         self.check("loop_include", two_pole)
 
@@ -192,7 +195,7 @@ class LoopFailures(unittest.TestCase):
         self.check_fails(run_bench("loop_no_net"), "found 0")
 
     def test_two_gates_on_net(self):
-        self.check_fails(run_bench("loop_two_gates"), "found 2")
+        self.check_fails(run_bench("loop_two_gates"), "found 2 devices")
 
     def test_gate_cell_placed_twice(self):
         self.check_fails(run_bench("loop_placed_twice"), "placed 2 times")
@@ -251,7 +254,7 @@ class LoopParsing(unittest.TestCase):
         lines = self.bench.logical_lines(text, "cell.sp")
         gates = self.bench.mos_gates(lines, "cgg", "cell.sp")
         self.assertEqual([line.tokens[0] for line in gates], ["M1"])
-        netlist, node, vname = self.bench.split_gate(lines, gates[0])
+        netlist, node, vname = self.bench.split_gate(lines, gates[:1])
         split = netlist("voltage").splitlines()
         start, end = split.index(".subckt cell vss"), split.index(".ends cell")
         self.assertIn("M1 x1/d loop_probe_gate x1/s vss nmos w=1u", split[start:end])
@@ -271,6 +274,23 @@ class LoopParsing(unittest.TestCase):
         lines = self.bench.logical_lines(text, "cells.sp")
         gates = self.bench.mos_gates(lines, "cgg", "cells.sp")
         self.assertEqual([line.tokens[0] for line in gates], ["XM1", "XM2"])
+
+    def test_fingers_with_exchanged_channel_are_one_device(self):
+        text = "\n".join([
+            "X0 d cgg s vss sg13_lv_nmos w=3u",
+            "X1 s cgg d vss sg13_lv_nmos w=3u",
+        ])
+        lines = self.bench.logical_lines(text, "flat.sp")
+        self.bench.one_device(self.bench.mos_gates(lines, "cgg", "flat.sp"), "flat.sp")
+
+    def test_gates_of_two_devices_are_refused(self):
+        for other in ("X1 d2 cgg s vss sg13_lv_nmos w=3u", "X1 d cgg s vdd sg13_lv_nmos w=3u",
+                      "X1 d cgg s vss sg13_lv_pmos w=3u"):
+            with self.subTest(other=other):
+                lines = self.bench.logical_lines("X0 d cgg s vss sg13_lv_nmos w=3u\n" + other, "flat.sp")
+                gates = self.bench.mos_gates(lines, "cgg", "flat.sp")
+                with self.assertRaises(self.bench.LoopError):
+                    self.bench.one_device(gates, "flat.sp")
 
     def test_mos_cell_with_three_nodes_is_refused(self):
         lines = self.bench.logical_lines("XM1 d cgg s sg13_lv_nmos w=1u", "bad.sp")
