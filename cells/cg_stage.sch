@@ -4,84 +4,102 @@ K {}
 V {}
 S {}
 E {}
-T {~245 ohm, centres low-f outp/outn balance over corners} 800 -505 0 0 0.3 0.3 {}
-T {7 x 3u, one finger per 50 uA tail unit} 800 -335 0 0 0.3 0.3 {}
-T {~0.95 pF, couples csd swing to gate} 130 -300 0 0 0.3 0.3 {}
-T {~5k bias feed, 5 ns with Cfb} 230 -455 0 0 0.3 0.3 {}
-T {7 ref units (0.35 mA), 2u long keeps gm3 low and matches Mref} 800 -195 0 0 0.3 0.3 {}
-N 620 -520 620 -540 {lab=vdd}
-N 620 -460 620 -420 {lab=outp}
-N 620 -420 620 -350 {lab=outp}
-N 620 -420 760 -420 {lab=outp}
-N 620 -320 740 -320 {lab=vss}
-N 120 -400 260 -400 {lab=fb}
-N 260 -400 260 -380 {lab=fb}
-N 120 -480 440 -480 {lab=vb_cg}
-N 440 -480 440 -420 {lab=vb_cg}
-N 260 -320 360 -320 {lab=cgg}
-N 360 -320 440 -320 {lab=cgg}
-N 440 -320 520 -320 {lab=cgg}
-N 520 -320 580 -320 {lab=cgg}
-N 440 -360 440 -320 {lab=cgg}
-N 620 -290 620 -250 {lab=rfin}
-N 620 -250 620 -210 {lab=rfin}
-N 120 -250 620 -250 {lab=rfin}
-N 120 -180 580 -180 {lab=vb_tail}
-N 620 -150 620 -130 {lab=vss}
-N 620 -180 740 -180 {lab=vss}
-C {iopin.sym} 80 -640 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 80 -610 0 0 {name=p2 lab=vss}
-C {ipin.sym} 120 -250 0 0 {name=p3 lab=rfin}
-C {opin.sym} 760 -420 0 0 {name=p4 lab=outp}
-C {ipin.sym} 120 -400 0 0 {name=p5 lab=fb}
-C {ipin.sym} 120 -480 0 0 {name=p6 lab=vb_cg}
-C {ipin.sym} 120 -180 0 0 {name=p7 lab=vb_tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -320 0 0 {name=M1
+T {7 x 5u, one finger per replica stack; the width lowers vb_cg and lifts the input conductance} 340 -710 0 0 0.25 0.25 {}
+T {14 x 10u/1u, seven Mtd units; Vds equals the unit diode's, so the mirror holds over corners} 1440 -710 0 0 0.25 0.25 {}
+T {~41 ohm, Rtd over seven, keeps Vds - Vdsat of M3 above 60 mV} 2540 -710 0 0 0.25 0.25 {}
+T {~210 ohm, centres low-f outp/outn balance over corners} 340 -510 0 0 0.25 0.25 {}
+T {~10k bias feed, puts the Cfb corner low enough for 0.4 GHz phase} 1440 -510 0 0 0.25 0.25 {}
+T {~0.95 pF, couples csd swing to gate} 2540 -510 0 0 0.25 0.25 {}
+T {estimated wire, 10f} 340 -310 0 0 0.25 0.25 {}
+N 220 -730 220 -750 {lab=outp}
+N 180 -700 160 -700 {lab=cgg}
+N 220 -670 220 -650 {lab=rfin}
+N 220 -700 240 -700 {lab=vss}
+N 1320 -730 1320 -750 {lab=rfin}
+N 1280 -700 1260 -700 {lab=vb_tail}
+N 1320 -670 1320 -650 {lab=s3}
+N 1320 -700 1340 -700 {lab=vss}
+N 2400 -730 2400 -750 {lab=s3}
+N 2400 -670 2400 -650 {lab=vss}
+N 200 -530 200 -550 {lab=vdd}
+N 200 -470 200 -450 {lab=outp}
+N 1300 -530 1300 -550 {lab=vb_cg}
+N 1300 -470 1300 -450 {lab=cgg}
+N 2400 -530 2400 -550 {lab=fb}
+N 2400 -470 2400 -450 {lab=cgg}
+N 200 -330 200 -350 {lab=cgg}
+N 200 -270 200 -250 {lab=vss}
+C {iopin.sym} 80 -970 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 80 -940 0 0 {name=p2 lab=vss}
+C {ipin.sym} 80 -910 0 0 {name=p3 lab=rfin}
+C {opin.sym} 80 -880 0 0 {name=p4 lab=outp}
+C {ipin.sym} 80 -850 0 0 {name=p5 lab=fb}
+C {ipin.sym} 80 -820 0 0 {name=p6 lab=vb_cg}
+C {ipin.sym} 80 -790 0 0 {name=p7 lab=vb_tail}
+C {lab_pin.sym} 220 -750 1 0 {name=l1 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 160 -700 0 0 {name=l2 sig_type=std_logic lab=cgg}
+C {lab_pin.sym} 220 -650 3 0 {name=l3 sig_type=std_logic lab=rfin}
+C {lab_pin.sym} 240 -700 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -700 0 0 {name=M1
 l=0.13u
-w=21u
+w=35u
 ng=7
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -180 0 0 {name=M3
-l=2u
-w=40.04u
-ng=7
+C {lab_pin.sym} 1320 -750 1 0 {name=l5 sig_type=std_logic lab=rfin}
+C {lab_pin.sym} 1260 -700 0 0 {name=l6 sig_type=std_logic lab=vb_tail}
+C {lab_pin.sym} 1320 -650 3 0 {name=l7 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 1340 -700 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -700 0 0 {name=M3
+l=1u
+w=140u
+ng=14
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 620 -490 0 0 {name=Rcg
+C {lab_pin.sym} 2400 -750 1 0 {name=l9 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 2400 -650 3 0 {name=l10 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 2400 -700 0 0 {name=Rs3
+w=8u
+l=1u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 200 -550 1 0 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 200 -450 3 0 {name=l12 sig_type=std_logic lab=outp}
+C {sg13g2_pr/rppd.sym} 200 -500 0 0 {name=Rcg
 w=2u
-l=1.61u
+l=1.34u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {sg13g2_pr/rppd.sym} 440 -390 0 0 {name=Rb1
+C {lab_pin.sym} 1300 -550 1 0 {name=l13 sig_type=std_logic lab=vb_cg}
+C {lab_pin.sym} 1300 -450 3 0 {name=l14 sig_type=std_logic lab=cgg}
+C {sg13g2_pr/rppd.sym} 1300 -500 0 0 {name=Rb1
 w=0.5u
-l=9.5u
+l=19u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {sg13g2_pr/cap_cmim.sym} 260 -350 0 0 {name=Cfb
+C {lab_pin.sym} 2400 -550 1 0 {name=l15 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 2400 -450 3 0 {name=l16 sig_type=std_logic lab=cgg}
+C {sg13g2_pr/cap_cmim.sym} 2400 -500 0 0 {name=Cfb
 model=cap_cmim
 w=25u
 l=25u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 620 -540 1 0 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 -320 0 1 {name=l2 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 360 -320 0 0 {name=l3 sig_type=std_logic lab=cgg}
-C {lab_pin.sym} 620 -130 3 0 {name=l4 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 -180 0 1 {name=l5 sig_type=std_logic lab=vss}
-C {capa.sym} 1000 -200 0 0 {name=Cw_cgg
+C {lab_pin.sym} 200 -350 1 0 {name=l17 sig_type=std_logic lab=cgg}
+C {lab_pin.sym} 200 -250 3 0 {name=l18 sig_type=std_logic lab=vss}
+C {capa.sym} 200 -300 0 0 {name=Cw_cgg
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 -230 1 0 {name=l_Cw_cggp sig_type=std_logic lab=cgg}
-C {lab_pin.sym} 1000 -170 3 0 {name=l_Cw_cggm sig_type=std_logic lab=vss}
-T {estimated wire, 10f} 1020 -215 0 0 0.3 0.3 {}

@@ -4,53 +4,61 @@ K {}
 V {}
 S {}
 E {}
-T {~97 ohm load, 0.48 V drop is the ss_hot limit} 960 -780 0 0 0.3 0.3 {}
-T {~225 ohm, CS output pole = CG output pole} 960 -625 0 0 0.3 0.3 {}
-T {100 x 1.6u, narrow to keep csd cap low} 1000 -575 0 0 0.3 0.3 {}
-T {~50 ohm, de-Qs cascode gate} 560 -525 0 0 0.3 0.3 {}
-T {~2 pF, local AC ground} 150 -470 0 0 0.3 0.3 {}
-T {100 x 3.2u, 4.9 mA, gm2 sets NF and the gain at ss_cold} 1000 -355 0 0 0.3 0.3 {}
-T {~5 pF, 7x M2 gate cap} 130 -310 0 0 0.3 0.3 {}
-T {~5k bias feed, 25 ns with Cin} 530 -300 0 0 0.3 0.3 {}
-N 820 -780 820 -800 {lab=vdd}
-N 820 -720 820 -660 {lab=csd}
-N 820 -660 820 -590 {lab=csd}
-N 820 -660 900 -660 {lab=csd}
-N 900 -660 1000 -660 {lab=csd}
-N 900 -660 900 -720 {lab=csd}
-N 900 -720 1200 -720 {lab=csd}
-N 1060 -660 1200 -660 {lab=outn}
-N 820 -560 940 -560 {lab=vss}
-N 650 -560 710 -560 {lab=g4}
-N 710 -560 780 -560 {lab=g4}
-N 120 -560 400 -560 {lab=vb_cas}
-N 400 -560 590 -560 {lab=vb_cas}
-N 400 -500 400 -480 {lab=vss}
-N 820 -530 820 -450 {lab=x2}
-N 820 -450 820 -370 {lab=x2}
-N 820 -450 860 -450 {lab=x2}
-N 820 -310 820 -290 {lab=vss}
-N 820 -340 940 -340 {lab=vss}
-N 120 -340 290 -340 {lab=rfin}
-N 350 -340 500 -340 {lab=g2}
-N 500 -340 640 -340 {lab=g2}
-N 640 -340 780 -340 {lab=g2}
-N 500 -280 500 -240 {lab=vb_cs}
-N 500 -240 120 -240 {lab=vb_cs}
-C {iopin.sym} 80 -860 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 80 -830 0 0 {name=p2 lab=vss}
-C {ipin.sym} 120 -340 0 0 {name=p3 lab=rfin}
-C {opin.sym} 1200 -720 0 0 {name=p4 lab=csd}
-C {opin.sym} 1200 -660 0 0 {name=p5 lab=outn}
-C {ipin.sym} 120 -240 0 0 {name=p6 lab=vb_cs}
-C {ipin.sym} 120 -560 0 0 {name=p7 lab=vb_cas}
-C {sg13g2_pr/cap_cmim.sym} 320 -340 3 0 {name=Cin
+T {~5 pF, five times the M2 gate} 340 -710 0 0 0.25 0.25 {}
+T {~5k bias feed, with Cin the 25 ns vb_cs filter} 1440 -710 0 0 0.25 0.25 {}
+T {145 x 3.2u, 5 mA; gm/Id near 11 /V at the hot corners holds NF} 2540 -710 0 0 0.25 0.25 {}
+T {145 x 1.72u, narrow to keep csd cap and phase low} 340 -510 0 0 0.25 0.25 {}
+T {~50 ohm, de-Qs cascode gate} 1440 -510 0 0 0.25 0.25 {}
+T {~2 pF, local AC ground} 2540 -510 0 0 0.25 0.25 {}
+T {~89 ohm load, A near 3.9; 0.59 V drop at ff_hot_low is the stack limit} 340 -310 0 0 0.25 0.25 {}
+T {~196 ohm, CS output pole = CG output pole} 1440 -310 0 0 0.25 0.25 {}
+T {estimated wire, 20f} 2540 -310 0 0 0.25 0.25 {}
+T {estimated wire, 20f} 340 -110 0 0 0.25 0.25 {}
+T {estimated wire, 5f} 1440 -110 0 0 0.25 0.25 {}
+N 200 -730 200 -750 {lab=rfin}
+N 200 -670 200 -650 {lab=g2}
+N 1300 -730 1300 -750 {lab=vb_cs}
+N 1300 -670 1300 -650 {lab=g2}
+N 2420 -730 2420 -750 {lab=x2}
+N 2380 -700 2360 -700 {lab=g2}
+N 2420 -670 2420 -650 {lab=vss}
+N 2420 -700 2440 -700 {lab=vss}
+N 220 -530 220 -550 {lab=csd}
+N 180 -500 160 -500 {lab=g4}
+N 220 -470 220 -450 {lab=x2}
+N 220 -500 240 -500 {lab=vss}
+N 1300 -530 1300 -550 {lab=vb_cas}
+N 1300 -470 1300 -450 {lab=g4}
+N 2400 -530 2400 -550 {lab=vb_cas}
+N 2400 -470 2400 -450 {lab=vss}
+N 200 -330 200 -350 {lab=vdd}
+N 200 -270 200 -250 {lab=csd}
+N 1300 -330 1300 -350 {lab=csd}
+N 1300 -270 1300 -250 {lab=outn}
+N 2400 -330 2400 -350 {lab=g2}
+N 2400 -270 2400 -250 {lab=vss}
+N 200 -130 200 -150 {lab=x2}
+N 200 -70 200 -50 {lab=vss}
+N 1300 -130 1300 -150 {lab=g4}
+N 1300 -70 1300 -50 {lab=vss}
+C {iopin.sym} 80 -970 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 80 -940 0 0 {name=p2 lab=vss}
+C {ipin.sym} 80 -910 0 0 {name=p3 lab=rfin}
+C {opin.sym} 80 -880 0 0 {name=p4 lab=csd}
+C {opin.sym} 80 -850 0 0 {name=p5 lab=outn}
+C {ipin.sym} 80 -820 0 0 {name=p6 lab=vb_cs}
+C {ipin.sym} 80 -790 0 0 {name=p7 lab=vb_cas}
+C {lab_pin.sym} 200 -750 1 0 {name=l1 sig_type=std_logic lab=rfin}
+C {lab_pin.sym} 200 -650 3 0 {name=l2 sig_type=std_logic lab=g2}
+C {sg13g2_pr/cap_cmim.sym} 200 -700 0 0 {name=Cin
 model=cap_cmim
 w=58u
 l=58u
 m=1
 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 500 -310 2 0 {name=Rb2
+C {lab_pin.sym} 1300 -750 1 0 {name=l3 sig_type=std_logic lab=vb_cs}
+C {lab_pin.sym} 1300 -650 3 0 {name=l4 sig_type=std_logic lab=g2}
+C {sg13g2_pr/rppd.sym} 1300 -700 0 0 {name=Rb2
 w=0.5u
 l=9.5u
 model=rppd
@@ -58,21 +66,31 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -340 0 0 {name=M2
+C {lab_pin.sym} 2420 -750 1 0 {name=l5 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 2360 -700 0 0 {name=l6 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 2420 -650 3 0 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2440 -700 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -700 0 0 {name=M2
 l=0.13u
-w=320u
-ng=100
+w=464u
+ng=145
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -560 0 0 {name=M4
+C {lab_pin.sym} 220 -550 1 0 {name=l9 sig_type=std_logic lab=csd}
+C {lab_pin.sym} 160 -500 0 0 {name=l10 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 220 -450 3 0 {name=l11 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 240 -500 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -500 0 0 {name=M4
 l=0.13u
-w=160u
-ng=100
+w=249.4u
+ng=145
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 620 -560 3 0 {name=Rg
+C {lab_pin.sym} 1300 -550 1 0 {name=l13 sig_type=std_logic lab=vb_cas}
+C {lab_pin.sym} 1300 -450 3 0 {name=l14 sig_type=std_logic lab=g4}
+C {sg13g2_pr/rppd.sym} 1300 -500 0 0 {name=Rg
 w=4u
 l=0.5u
 model=rppd
@@ -80,57 +98,52 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {sg13g2_pr/cap_cmim.sym} 400 -530 0 0 {name=Cbyp
+C {lab_pin.sym} 2400 -550 1 0 {name=l15 sig_type=std_logic lab=vb_cas}
+C {lab_pin.sym} 2400 -450 3 0 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2400 -500 0 0 {name=Cbyp
 model=cap_cmim
 w=36u
 l=36u
 m=1
 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 820 -750 0 0 {name=Rcs
+C {lab_pin.sym} 200 -350 1 0 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 200 -250 3 0 {name=l18 sig_type=std_logic lab=csd}
+C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=Rcs
 w=4u
-l=1.23u
+l=1.1u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {sg13g2_pr/rppd.sym} 1030 -660 3 0 {name=Rc
+C {lab_pin.sym} 1300 -350 1 0 {name=l19 sig_type=std_logic lab=csd}
+C {lab_pin.sym} 1300 -250 3 0 {name=l20 sig_type=std_logic lab=outn}
+C {sg13g2_pr/rppd.sym} 1300 -300 0 0 {name=Rc
 w=2u
-l=1.46u
+l=1.24u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 820 -800 1 0 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 940 -560 0 1 {name=l2 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 710 -560 0 0 {name=l3 sig_type=std_logic lab=g4}
-C {lab_pin.sym} 400 -480 3 0 {name=l4 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 860 -450 0 1 {name=l5 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 820 -290 3 0 {name=l6 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 940 -340 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 640 -340 0 0 {name=l8 sig_type=std_logic lab=g2}
-C {capa.sym} 1300 -200 0 0 {name=Cw_g2
+C {lab_pin.sym} 2400 -350 1 0 {name=l21 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 2400 -250 3 0 {name=l22 sig_type=std_logic lab=vss}
+C {capa.sym} 2400 -300 0 0 {name=Cw_g2
 m=1
 value=20f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1300 -230 1 0 {name=l_Cw_g2p sig_type=std_logic lab=g2}
-C {lab_pin.sym} 1300 -170 3 0 {name=l_Cw_g2m sig_type=std_logic lab=vss}
-T {estimated wire, 20f} 1320 -215 0 0 0.3 0.3 {}
-C {capa.sym} 1500 -200 0 0 {name=Cw_x2
+C {lab_pin.sym} 200 -150 1 0 {name=l23 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 200 -50 3 0 {name=l24 sig_type=std_logic lab=vss}
+C {capa.sym} 200 -100 0 0 {name=Cw_x2
 m=1
 value=20f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 -230 1 0 {name=l_Cw_x2p sig_type=std_logic lab=x2}
-C {lab_pin.sym} 1500 -170 3 0 {name=l_Cw_x2m sig_type=std_logic lab=vss}
-T {estimated wire, 20f} 1520 -215 0 0 0.3 0.3 {}
-C {capa.sym} 1700 -200 0 0 {name=Cw_g4
+C {lab_pin.sym} 1300 -150 1 0 {name=l25 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 1300 -50 3 0 {name=l26 sig_type=std_logic lab=vss}
+C {capa.sym} 1300 -100 0 0 {name=Cw_g4
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1700 -230 1 0 {name=l_Cw_g4p sig_type=std_logic lab=g4}
-C {lab_pin.sym} 1700 -170 3 0 {name=l_Cw_g4m sig_type=std_logic lab=vss}
-T {estimated wire, 5f} 1720 -215 0 0 0.3 0.3 {}
