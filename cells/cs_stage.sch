@@ -4,13 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {~5 pF, five times the M2 gate} 340 -710 0 0 0.25 0.25 {}
+T {~5 pF, large against the M2 gate so little of rfin is lost} 340 -710 0 0 0.25 0.25 {}
 T {~5k bias feed, with Cin the 25 ns vb_cs filter} 1440 -710 0 0 0.25 0.25 {}
 T {145 x 3.2u, 5 mA; gm/Id near 11 /V at the hot corners holds NF} 2540 -710 0 0 0.25 0.25 {}
 T {145 x 1.72u, narrow to keep csd cap and phase low} 340 -510 0 0 0.25 0.25 {}
 T {~50 ohm, de-Qs cascode gate} 1440 -510 0 0 0.25 0.25 {}
 T {~2 pF, local AC ground} 2540 -510 0 0 0.25 0.25 {}
-T {~89 ohm load, A near 3.9; 0.59 V drop at ff_hot_low is the stack limit} 340 -310 0 0 0.25 0.25 {}
+T {~89 ohm load, A near 3.9; its 0.50 V drop at ff_hot_low sets the stack margins} 340 -310 0 0 0.25 0.25 {}
 T {~196 ohm, CS output pole = CG output pole} 1440 -310 0 0 0.25 0.25 {}
 T {estimated wire, 20f} 2540 -310 0 0 0.25 0.25 {}
 T {estimated wire, 20f} 340 -110 0 0 0.25 0.25 {}
