@@ -11,7 +11,7 @@ print iref_ua
 * SATURATED DEVICES
 * Every MOS of cowbalo_lna is meant to be saturated. dc_margin.py reads both
 * files, and finds these schematic devices by their nets once extracted.
-echo xcg.xm1 xcg.xm3 xcs.xm2 xcs.xm4 xbias.xmref xbias.xmn1 xbias.xmp0 xbias.xmp1 xbias.xmp2 xbias.xmp3 xbias.xm1r xbias.xm4r xbias.xmr4 xbias.xmr2 > saturated.txt
+echo xcg.xm1 xcg.xm3 xcs.xm2 xcs.xm4 xbias.xmref xbias.xmn1 xbias.xmy xbias.xmsk xbias.xmps xbias.xmpc xbias.xmpsh xbias.xmpa xbias.xmpcs xbias.xm1r xbias.xmtd xbias.xmfc xbias.xm4r xbias.xmfa xbias.xmr4 xbias.xmr2 > saturated.txt
 show n : vds vdss > dcop.txt
 
 * The linear sweep puts points exactly on both band edges.

@@ -19,7 +19,7 @@ Ex2 probe_x2 0 xlna.xcs.x2 0 1
 Eg4 probe_g4 0 xlna.xcs.g4 0 1
 Ecsd probe_csd 0 xlna.csd 0 1
 Xprobe2 probe_x2 probe_g2 0 0 sg13_lv_nmos w=3.2u l=0.13u ng=1
-Xprobe4 probe_csd probe_g4 probe_x2 0 sg13_lv_nmos w=1.6u l=0.13u ng=1
+Xprobe4 probe_csd probe_g4 probe_x2 0 sg13_lv_nmos w=1.72u l=0.13u ng=1
 
 .control
 save v(outp) v(outn) v(xlna.csd) v(xlna.xcs.x2) @n.xprobe2.nsg13_lv_nmos[vdss] @n.xprobe4.nsg13_lv_nmos[vdss]
