@@ -81,3 +81,64 @@ the first cut departs from these fixes.
      - The crossings (ff at 1.08 V and 85 C, ss with bcs at 85 C, ff with wcs
        at -40 C) run once outside CI before the corners close.
      - Not run yet. Listed in signoff/pending under ``crossings``.
+
+Review of the revision
+----------------------
+
+After the first cut, the revised bias and its budgets were worked through by
+hand against the first cut's measured operating points, in the same way. Each
+finding below is a failing case found that way, with the fix that went into
+the plan and the bench, row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - Holding gm against rppd at ss_hot_bcs needs about 1.5 times the tt
+       current: 7.5 mA into 82 ohm drops 0.61 V, leaving csd near 0.45 V and
+       about 30 mV for M2 and M4 at DC, nothing at the two-tone trough.
+     - blocks headroom and iip3
+     - M2 wider, for a gm/Id of at least 11 /V at that corner.
+     - The ac bench prints ``dc_margin_mv`` and ``dc_margin_device`` at every
+       corner; the twotone bench prints the least Vds - Vdsat of M2 and M4
+       over its window (``m2_vds_margin_mv``, ``m4_vds_margin_mv``); the
+       ``ss_hot_bcs`` corner of the sign-off run.
+   * - 9
+     - At the same corner M3's Vdsat grows to about 0.40 V, so an rfin with
+       100 mV to spare needs vb_cg above vdd.
+     - blocks a row
+     - A short, wide M3 over rppd degeneration, its noise counted in the
+       tail's share.
+     - ``dc_margin_mv`` of the ac bench; the noise bench's
+       ``excess_cg_stage`` at every corner.
+   * - 10
+     - A constant-gm core misses its own 5 % budget at ss_hot_bcs: ibias
+       injected into its branches, moderate inversion and channel-length
+       modulation of the degenerated device give about 0.7 dB of imbalance.
+     - blocks imbalance
+     - A start-up that lets go, ibias out of the core's branches, equal drain
+       voltages on the core pair, and both candidate bias circuits compared.
+     - The ac bench with ``--samples 0`` at every corner and the crossings
+       table (doc/crossings.rst); the comparison's design note.
+   * - 11
+     - The core's own mismatch: a 50 uA pair at M1's density and
+       L = 0.13 um has about 6.8 mV of Vth sigma, 0.45 dB sigma of imbalance.
+     - blocks imbalance
+     - Larger core devices, imbalance sigma at most 0.2 dB from 30 samples.
+     - ``make mismatch`` (doc/mismatch.rst, 100 samples); row ``imbalance``
+       with ten samples at every corner.
+   * - 12
+     - The power-up bench read power before 0.6 us with its tone at 0.6 us,
+       when the bias was still 1.4 % short.
+     - costs margin (model row, power)
+     - Tone at 1.2 us, idle power from 1.0 to 1.2 us, both set once in the
+       func deck.
+     - The func bench prints ``settle_us`` at every corner, and the power-up
+       measurement fails where the current has not settled before the last
+       tenth of the idle window.
