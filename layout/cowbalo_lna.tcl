@@ -1,0 +1,301 @@
+# Magic script that draws the cowbalo_lna core with the kit's device generators.
+# Run from the project root: magic -dnull -noconsole -rcfile $RCFILE layout/cowbalo_lna.tcl
+# It writes build/gds/cowbalo_lna_magic.gds, which layout/extblock.py completes.
+
+drc off
+set top cowbalo_lna
+set scratch build/layout/cells
+set internal_um 0.005                      ;# Magic's internal unit in microns
+
+# DRAWING PRIMITIVES
+
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1,$x2)}]um [expr {min($y1,$y2)}]um [expr {max($x1,$x2)}]um [expr {max($y1,$y2)}]um
+    paint $layer
+}
+
+# Via stack centred at x y from metal a up to metal b
+proc vias {x y a b {side 0.3}} {
+    set h [expr {$side / 2.0}]
+    for {set m $a} {$m < $b} {incr m} {
+        set s [expr {$m == 5 ? 0.5 : $h}]
+        rect v$m [expr {$x - $s}] [expr {$y - $s}] [expr {$x + $s}] [expr {$y + $s}]
+    }
+}
+
+proc pinlabel {name layer x y {port 1}} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    if {$port} { port make }
+}
+
+# DEVICES
+# A device is a generator cell placed with its lower left corner at x y.
+proc device {name generator x y args} {
+    set params [sg13g2::${generator}_defaults]
+    foreach {key value} $args { dict set params $key $value }
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$generator $name {*}$params
+    select cell $name
+    set ::bbox($name) [box values]
+    set ::params($name) $params
+}
+
+# Terminal labels of the placed devices, as ::pin(INSTANCE,LABEL) = {{x y} ...}. The
+# generator cells are written to the scratch folder and read back, since Magic
+# gives no label positions of a child cell in batch mode.
+proc read_pins {} {
+    file delete -force $::scratch
+    file mkdir $::scratch
+    array unset ::pin
+    set here [pwd]
+    cd $::scratch
+    writeall force
+    cd $here
+    set text [read [set handle [open $::scratch/$::top.mag]]]
+    close $handle
+    set pattern {use (\S+)\s+(\S+)\s*\n(?:timestamp \S+\s*\n)?transform (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)}
+    foreach {- cell inst a b c d e f} [regexp -all -inline $pattern $text] {
+        set cell_text [read [set handle [open $::scratch/$cell.mag]]]
+        close $handle
+        set label {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$}
+        foreach {- x1 y1 x2 y2 name} [regexp -all -inline -line $label $cell_text] {
+            set x [expr {($x1 + $x2) / 2.0}]
+            set y [expr {($y1 + $y2) / 2.0}]
+            lappend ::pin($inst,$name) [list [expr {($a * $x + $b * $y + $c) * $::internal_um}] \
+                                             [expr {($d * $x + $e * $y + $f) * $::internal_um}]]
+        }
+    }
+}
+
+proc px {inst name} { return [lindex $::pin($inst,$name) 0 0] }
+proc py {inst name} { return [lindex $::pin($inst,$name) 0 1] }
+
+# x of every label of one kind (D, S or G) of a multi-finger device, left to right
+proc fingers {inst kind} {
+    set found {}
+    foreach key [array names ::pin $inst,$kind*] {
+        if {[regexp "^$inst,$kind\\d*\$" $key]} {
+            foreach point $::pin($key) { lappend found [lindex $point 0] }
+        }
+    }
+    return [lsort -real -unique $found]
+}
+
+# CHANNEL ROUTING
+# Every net has one horizontal Metal3 track in a channel. Device and capacitor
+# terminals reach it by vertical Metal4 risers, each at its own x.
+set track_pitch 1.2
+set track_width 0.5
+set riser_width 0.5
+
+proc track {net y {width 0.5}} {
+    set ::track($net) $y
+    set ::track_width_of($net) $width
+    set ::track_span($net) {}
+}
+
+# Riser on Metal4 from a Metal3 point at x y to the net's track
+proc riser {net x y} {
+    set ty $::track($net)
+    foreach other [array names ::risers] {
+        foreach {ox oy1 oy2} $::risers($other) {
+            if {abs($ox - $x) < 1.0 && !(max($y,$ty) < $oy1 - 0.5 || min($y,$ty) > $oy2 + 0.5)} {
+                error "riser of $net at x $x meets a riser of $other at x $ox"
+            }
+        }
+    }
+    lappend ::risers($net) $x [expr {min($y,$ty)}] [expr {max($y,$ty)}]
+    set h [expr {$::riser_width / 2.0}]
+    rect m4 [expr {$x - $h}] [expr {min($y,$ty) - $h}] [expr {$x + $h}] [expr {max($y,$ty) + $h}]
+    vias $x $y 3 4
+    vias $x $ty 3 4
+    lappend ::track_span($net) $x
+}
+
+proc draw_tracks {} {
+    foreach net [array names ::track] {
+        if {[llength $::track_span($net)] == 0} { error "track $net has no riser" }
+        set xs [lsort -real $::track_span($net)]
+        set h [expr {$::track_width_of($net) / 2.0}]
+        set y $::track($net)
+        rect m3 [expr {[lindex $xs 0] - 1.0}] [expr {$y - $h}] [expr {[lindex $xs end] + 0.3}] [expr {$y + $h}]
+    }
+}
+
+# MOS STRAPS
+# The generator draws Metal2 on the lower three quarters of every source and
+# drain finger (viasrc, viadrn) and joins the gates on Metal1 over the top gate
+# contacts (conn_gates). Drains are joined by a Metal3 bar high on the fingers,
+# sources by one low on them, and the gate is taken up to Metal3 on the contact
+# pad of its middle finger, widened along the bar for the via's end cover. Returns {gate_x gate_y drain_y source_y left right}.
+proc straps {inst} {
+    set w [dict get $::params($inst) w]
+    set bottom [expr {[py $inst D0] - $w / 2.0}]
+    set yd [expr {$bottom + 0.6 * $w}]
+    set ys [expr {$bottom + 0.2 * $w}]
+    set h [expr {min(0.3, 0.1 * $w)}]
+    set drains [fingers $inst D]
+    set sources [fingers $inst S]
+    # With an even finger count the generator leaves the last drain unlabelled.
+    if {[llength $drains] + [llength $sources] == [dict get $::params($inst) nf]} {
+        set stripes [lsort -real [concat $drains $sources]]
+        lappend drains [expr {2 * [lindex $stripes end] - [lindex $stripes end-1]}]
+    }
+    set xs [concat $drains $sources]
+    set left [tcl::mathfunc::min {*}$xs]
+    set right [tcl::mathfunc::max {*}$xs]
+    foreach x $drains { vias $x $yd 2 3 0.2 }
+    foreach x $sources { vias $x $ys 2 3 0.2 }
+    rect m3 [expr {$left - 0.15}] [expr {$yd - $h}] [expr {$right + 0.15}] [expr {$yd + $h}]
+    rect m3 [expr {$left - 0.15}] [expr {$ys - $h}] [expr {$right + 0.15}] [expr {$ys + $h}]
+    set gates [fingers $inst G]
+    set xg [lindex $gates [expr {[llength $gates] / 2}]]
+    set yg [lindex [lsort -real -index 1 [concat {*}[lmap key [array names ::pin $inst,G*] {set ::pin($key)}]]] end 1]
+    rect m1 [expr {$xg - 0.16}] [expr {$yg - 0.105}] [expr {$xg + 0.16}] [expr {$yg + 0.105}]
+    rect v1 [expr {$xg - 0.105}] [expr {$yg - 0.105}] [expr {$xg + 0.105}] [expr {$yg + 0.105}]
+    rect m2 [expr {$xg - 0.35}] [expr {$yg - 0.145}] [expr {$xg + 0.35}] [expr {$yg + 0.145}]
+    rect v2 [expr {$xg - 0.105}] [expr {$yg - 0.105}] [expr {$xg + 0.105}] [expr {$yg + 0.105}]
+    rect m3 [expr {$xg - 0.2}] [expr {$yg - 0.2}] [expr {$xg + 0.2}] [expr {$yg + 0.2}]
+    return [list $xg $yg $yd $ys $left $right]
+}
+
+# Tap on the lower left corner of a device's guard ring, clear of the bottom
+# gate contacts, up to Metal3
+proc ring_tap {inst} {
+    set x [expr {[lindex $::bbox($inst) 0] + 0.46}]
+    set y [py $inst B]
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    vias $x $y 1 3 0.4
+    return [list $x $y]
+}
+
+# RESISTOR AND CAPACITOR TAPS
+# A resistor is drawn vertical, R1 on top, with Metal2 on both ends from the
+# generator. Its bottom end is taken up to Metal3
+# in place, its top end one pitch to the right, so the two risers do not meet.
+proc res_taps {inst} {
+    set x [px $inst R2]
+    vias $x [py $inst R2] 2 3 0.4
+    vias $x [py $inst R1] 2 3 0.4
+    set xr [expr {$x + 1.6}]
+    rect m3 [expr {$x - 0.2}] [expr {[py $inst R1] - 0.2}] [expr {$xr + 0.2}] [expr {[py $inst R1] + 0.2}]
+    return [list $xr [py $inst R1] $x [py $inst R2]]
+}
+
+# A capacitor's plates are taken down from its lower edge: the bottom plate by
+# a Metal5 tab, the top plate by a TopMetal1 tab that drops to a separate Metal5
+# pad below it. Both end on Metal3 at {x_top y_top x_bottom y_bottom}.
+proc cap_taps {inst x_top x_bottom} {
+    foreach {x1 y1 x2 y2} $::bbox($inst) break
+    set yb [expr {$y1 - 1.0}]
+    rect m5 [expr {$x_bottom - 0.5}] $yb [expr {$x_bottom + 0.5}] [expr {$y1 + 0.6}]
+    vias $x_bottom $yb 3 5 0.4
+    set yt [expr {$y1 - 3.0}]
+    rect m6 [expr {$x_top - 1.0}] [expr {$yt - 1.0}] [expr {$x_top + 1.0}] [expr {$y1 + 1.5}]
+    vias $x_top $yt 3 6 0.4
+    return [list $x_top $yt $x_bottom $yb]
+}
+
+# PLACEMENT
+# Devices sit in one row, the routing channel above it, then the resistor
+# array and the capacitors. x advances past each device with a gap.
+cellname rename (UNNAMED) $top
+set mos {guard 1 topc 1 botc 1 conn_gates 1 viagate 0 viasrc +75 viadrn +75}
+set next_x 0
+
+proc row_device {name generator y gap args} {
+    device $name $generator $::next_x $y {*}$args
+    set ::next_x [expr {[lindex $::bbox($name) 2] + $gap}]
+}
+
+# transistors
+row_device xm3 sg13_lv_nmos 0 3 w 5.72 l 2.0 nf 7 {*}$mos
+row_device xm1 sg13_lv_nmos 0 4 w 3.0 l 0.13 nf 7 {*}$mos
+row_device xm2 sg13_lv_nmos 0 4 w 3.2 l 0.13 nf 100 {*}$mos
+row_device xm4 sg13_lv_nmos 0 4 w 1.6 l 0.13 nf 100 {*}$mos
+set row_top 0
+foreach inst {xm3 xm1 xm2 xm4} { set row_top [expr {max($row_top, [lindex $::bbox($inst) 3])}] }
+
+# resistor array, above the channel
+set channel 20
+set ry [expr {$row_top + $channel + 2.0}]
+set next_x 2
+row_device xrcg rppd $ry 3 w 2.0 l 1.61 bar 0
+row_device xrc rppd $ry 3 w 2.0 l 1.46 bar 0
+row_device xrcs rppd $ry 3 w 4.0 l 1.23 bar 0
+row_device xrg rppd $ry 3 w 4.0 l 0.5 bar 0
+row_device xrb1 rppd $ry 3 w 0.5 l 9.5 bar 0
+row_device xrb2 rppd $ry 3 w 0.5 l 9.5 bar 0
+
+# capacitors, above the resistors and right of them, so that no plate tap
+# shares an x with a resistor riser; C_in and C_byp in units the generator draws
+set cy [expr {$ry + 16.0}]
+set next_x [expr {$next_x + 2.0}]
+row_device xcfb cap_cmim $cy 6 w 25 l 25
+foreach unit {1 2 3 4} { row_device xcin$unit cap_cmim $cy 6 w 29 l 29 }
+foreach unit {1 2 3 4} { row_device xcbyp$unit cap_cmim $cy 6 w 18 l 18 }
+
+read_pins
+
+# TRACKS
+set nets {vss vb_tail rfin outp cgg vb_cg csd outn x2 g2 vb_cs g4 vb_cas vdd}
+set ty [expr {$row_top + 1.5}]
+foreach net $nets {
+    track $net $ty [expr {$net in {vss vdd} ? 1.0 : 0.5}]
+    set ty [expr {$ty + $track_pitch}]
+}
+
+# TRANSISTOR TERMINALS
+# {instance gate drain source}
+foreach {inst gate drain source} {
+    xm3 vb_tail rfin vss
+    xm1 cgg outp rfin
+    xm2 g2 x2 vss
+    xm4 g4 csd x2
+} {
+    foreach {xg yg yd ys left right} [straps $inst] break
+    riser $gate $xg $yg
+    riser $drain [expr {$right - 0.3}] $yd
+    riser $source [expr {$left + 0.6}] $ys
+    riser vss {*}[ring_tap $inst]
+}
+
+# RESISTOR TERMINALS
+# {instance top bottom}
+foreach {inst upper lower} {
+    xrcg vdd outp
+    xrc csd outn
+    xrcs vdd csd
+    xrg vb_cas g4
+    xrb1 vb_cg cgg
+    xrb2 vb_cs g2
+} {
+    foreach {xt yt xb yb} [res_taps $inst] break
+    riser $upper $xt $yt
+    riser $lower $xb $yb
+}
+
+# CAPACITOR PLATES
+# {instance top bottom}
+foreach {inst upper lower} {
+    xcfb csd cgg
+    xcin1 rfin g2 xcin2 rfin g2 xcin3 rfin g2 xcin4 rfin g2
+    xcbyp1 vb_cas vss xcbyp2 vb_cas vss xcbyp3 vb_cas vss xcbyp4 vb_cas vss
+} {
+    set x1 [lindex $::bbox($inst) 0]
+    foreach {xt yt xb yb} [cap_taps $inst [expr {$x1 + 3.0}] [expr {$x1 + 7.0}]] break
+    riser $upper $xt $yt
+    riser $lower $xb $yb
+}
+
+draw_tracks
+
+# PORTS
+# cgg and csd are labelled too, so that the extracted netlist keeps their names.
+foreach net {vdd vss rfin outp outn ibias cgg csd vb_tail vb_cg vb_cs vb_cas} {
+    if {[info exists ::track($net)]} {
+        pinlabel $net m3 [expr {[lindex [lsort -real $::track_span($net)] 0] - 0.7}] $::track($net) \
+            [expr {$net ni {cgg csd}}]
+    }
+}
