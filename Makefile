@@ -1,5 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CELLS    := cg_stage cs_stage bias_gen mixer_quad
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
@@ -10,7 +12,7 @@ CROSSINGS        := ff_hot_low,ff_cold_wcs,tt_hot_high,tt_cold_low
 MISMATCH_CORNERS := tt,ss_hot,ff_cold
 JOBS             ?= 4
 
-.PHONY: all netlists benches test check clean crossings mismatch
+.PHONY: all netlists layout benches test check clean crossings mismatch
 
 all: benches
 
@@ -18,6 +20,17 @@ netlists: $(NETLISTS)
 
 build/netlists/%.spice: cells/%.sch cells/%.sym cells/netlist.sh
 	sh cells/netlist.sh $* build/netlists
+
+# LAYOUT
+# Magic draws the core; the kit's EXTBlock marker is then added over each rppd.
+layout: build/gds/cowbalo_lna.gds
+
+build/gds/cowbalo_lna.gds: layout/cowbalo_lna.tcl layout/extblock.py
+	@mkdir -p build/layout build/gds
+	rm -f build/gds/cowbalo_lna_magic.gds $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cowbalo_lna.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s build/gds/cowbalo_lna_magic.gds || { tail -20 build/layout/magic.log; echo "layout: Magic wrote no GDS"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/gds/cowbalo_lna_magic.gds $@
 
 # BENCHES AT THE TYPICAL CORNER
 benches: netlists
@@ -51,7 +64,7 @@ test:
 	@cat tests/misses.txt
 
 # WHAT CI RUNS
-check: clean netlists test
+check: clean netlists layout test
 	@for config in $(CONFIGS); do \
 	  echo "=== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

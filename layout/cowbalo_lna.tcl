@@ -95,16 +95,32 @@ proc track {net y {width 0.5}} {
     set ::track_span($net) {}
 }
 
-# Riser on Metal4 from a Metal3 point at x y to the net's track
-proc riser {net x y} {
+# The riser of another net that a riser of net at x from y would meet, or ""
+proc blocked {net x y} {
     set ty $::track($net)
     foreach other [array names ::risers] {
+        if {$other eq $net} continue
         foreach {ox oy1 oy2} $::risers($other) {
             if {abs($ox - $x) < 1.0 && !(max($y,$ty) < $oy1 - 0.5 || min($y,$ty) > $oy2 + 0.5)} {
-                error "riser of $net at x $x meets a riser of $other at x $ox"
+                return "$other at x $ox"
             }
         }
     }
+    return ""
+}
+
+# The first x from x0 in steps of 0.5 at which a riser of net from y meets none
+proc free_x {net x0 y} {
+    set x $x0
+    while {[blocked $net $x $y] ne ""} { set x [expr {$x + 0.5}] }
+    return $x
+}
+
+# Riser on Metal4 from a Metal3 point at x y to the net's track
+proc riser {net x y} {
+    set ty $::track($net)
+    set other [blocked $net $x $y]
+    if {$other ne ""} { error "riser of $net at x $x meets the riser of $other" }
     lappend ::risers($net) $x [expr {min($y,$ty)}] [expr {max($y,$ty)}]
     set h [expr {$::riser_width / 2.0}]
     rect m4 [expr {$x - $h}] [expr {min($y,$ty) - $h}] [expr {$x + $h}] [expr {max($y,$ty) + $h}]
@@ -185,21 +201,26 @@ proc res_taps {inst} {
 
 # A capacitor's plates are taken down from its lower edge: the bottom plate by
 # a Metal5 tab, the top plate by a TopMetal1 tab that drops to a separate Metal5
-# pad below it. Both end on Metal3 at {x_top y_top x_bottom y_bottom}.
-proc cap_taps {inst x_top x_bottom} {
+# pad below it. Each tab goes to the first x from x0 where its riser is free,
+# and the riser is drawn here.
+proc cap_taps {inst upper lower x0} {
     foreach {x1 y1 x2 y2} $::bbox($inst) break
-    set yb [expr {$y1 - 1.0}]
-    rect m5 [expr {$x_bottom - 0.5}] $yb [expr {$x_bottom + 0.5}] [expr {$y1 + 0.6}]
-    vias $x_bottom $yb 3 5 0.4
     set yt [expr {$y1 - 3.0}]
+    set x_top [free_x $upper [expr {$x1 + $x0}] $yt]
     rect m6 [expr {$x_top - 1.0}] [expr {$yt - 1.0}] [expr {$x_top + 1.0}] [expr {$y1 + 1.5}]
     vias $x_top $yt 3 6 0.4
-    return [list $x_top $yt $x_bottom $yb]
+    riser $upper $x_top $yt
+    set yb [expr {$y1 - 1.0}]
+    set x_bottom [free_x $lower [expr {$x_top + 2.5}] $yb]
+    rect m5 [expr {$x_bottom - 0.5}] $yb [expr {$x_bottom + 0.5}] [expr {$y1 + 0.6}]
+    vias $x_bottom $yb 3 5 0.4
+    riser $lower $x_bottom $yb
+    if {$x_bottom > $x2 - 1.5} { error "no free x for the plate taps of $inst" }
 }
 
 # PLACEMENT
-# Devices sit in one row, the routing channel above it, then the resistor
-# array and the capacitors. x advances past each device with a gap.
+# Resistors and transistors sit in one row, the routing channel above it, and
+# the capacitors above that. x advances past each device with a gap.
 cellname rename (UNNAMED) $top
 set mos {guard 1 topc 1 botc 1 conn_gates 1 viagate 0 viasrc +75 viadrn +75}
 set next_x 0
@@ -209,32 +230,36 @@ proc row_device {name generator y gap args} {
     set ::next_x [expr {[lindex $::bbox($name) 2] + $gap}]
 }
 
-# transistors
+# resistor array with a shorted dummy at each end, then the transistors
+row_device xrdummy1 rppd 0 1.5 w 2.0 l 1.61 bar 0
+row_device xrcg rppd 0 1.5 w 2.0 l 1.61 bar 0
+row_device xrc rppd 0 1.5 w 2.0 l 1.46 bar 0
+row_device xrcs rppd 0 1.5 w 4.0 l 1.23 bar 0
+row_device xrdummy2 rppd 0 3 w 2.0 l 1.61 bar 0
+row_device xrg rppd 0 1.5 w 4.0 l 0.5 bar 0
+row_device xrb1 rppd 0 1.5 w 0.5 l 9.5 bar 0
+row_device xrb2 rppd 0 3 w 0.5 l 9.5 bar 0
 row_device xm3 sg13_lv_nmos 0 3 w 5.72 l 2.0 nf 7 {*}$mos
 row_device xm1 sg13_lv_nmos 0 4 w 3.0 l 0.13 nf 7 {*}$mos
 row_device xm2 sg13_lv_nmos 0 4 w 3.2 l 0.13 nf 100 {*}$mos
 row_device xm4 sg13_lv_nmos 0 4 w 1.6 l 0.13 nf 100 {*}$mos
 set row_top 0
-foreach inst {xm3 xm1 xm2 xm4} { set row_top [expr {max($row_top, [lindex $::bbox($inst) 3])}] }
-
-# resistor array, above the channel
+foreach inst [array names ::bbox] { set row_top [expr {max($row_top, [lindex $::bbox($inst) 3])}] }
 set channel 20
-set ry [expr {$row_top + $channel + 2.0}]
-set next_x 2
-row_device xrcg rppd $ry 3 w 2.0 l 1.61 bar 0
-row_device xrc rppd $ry 3 w 2.0 l 1.46 bar 0
-row_device xrcs rppd $ry 3 w 4.0 l 1.23 bar 0
-row_device xrg rppd $ry 3 w 4.0 l 0.5 bar 0
-row_device xrb1 rppd $ry 3 w 0.5 l 9.5 bar 0
-row_device xrb2 rppd $ry 3 w 0.5 l 9.5 bar 0
 
-# capacitors, above the resistors and right of them, so that no plate tap
-# shares an x with a resistor riser; C_in and C_byp in units the generator draws
-set cy [expr {$ry + 16.0}]
-set next_x [expr {$next_x + 2.0}]
-row_device xcfb cap_cmim $cy 6 w 25 l 25
-foreach unit {1 2 3 4} { row_device xcin$unit cap_cmim $cy 6 w 29 l 29 }
-foreach unit {1 2 3 4} { row_device xcbyp$unit cap_cmim $cy 6 w 18 l 18 }
+# capacitors, in two rows over the resistors and the transistors they serve;
+# C_in and C_byp are split into units that the generator can draw
+set cy1 [expr {$row_top + $channel + 2.0}]
+set cy2 [expr {$cy1 + 36.0}]
+device xcfb cap_cmim 2 $cy1 w 25 l 25
+device xcin1 cap_cmim 32 $cy1 w 29 l 29
+device xcin2 cap_cmim 65 $cy1 w 29 l 29
+device xcin3 cap_cmim 32 $cy2 w 29 l 29
+device xcin4 cap_cmim 65 $cy2 w 29 l 29
+device xcbyp1 cap_cmim 99 $cy1 w 18 l 18
+device xcbyp2 cap_cmim 121 $cy1 w 18 l 18
+device xcbyp3 cap_cmim 99 $cy2 w 18 l 18
+device xcbyp4 cap_cmim 121 $cy2 w 18 l 18
 
 read_pins
 
@@ -264,6 +289,8 @@ foreach {inst gate drain source} {
 # RESISTOR TERMINALS
 # {instance top bottom}
 foreach {inst upper lower} {
+    xrdummy1 vss vss
+    xrdummy2 vss vss
     xrcg vdd outp
     xrc csd outn
     xrcs vdd csd
@@ -277,16 +304,14 @@ foreach {inst upper lower} {
 }
 
 # CAPACITOR PLATES
-# {instance top bottom}
-foreach {inst upper lower} {
-    xcfb csd cgg
-    xcin1 rfin g2 xcin2 rfin g2 xcin3 rfin g2 xcin4 rfin g2
-    xcbyp1 vb_cas vss xcbyp2 vb_cas vss xcbyp3 vb_cas vss xcbyp4 vb_cas vss
+# {instance top bottom first_tap_x}. The upper row's risers pass under the
+# lower row, so their taps start further in than those of the caps below.
+foreach {inst upper lower offset} {
+    xcfb csd cgg 3
+    xcin1 rfin g2 3 xcin2 rfin g2 3 xcin3 rfin g2 11 xcin4 rfin g2 11
+    xcbyp1 vb_cas vss 3 xcbyp2 vb_cas vss 3 xcbyp3 vb_cas vss 9 xcbyp4 vb_cas vss 9
 } {
-    set x1 [lindex $::bbox($inst) 0]
-    foreach {xt yt xb yb} [cap_taps $inst [expr {$x1 + 3.0}] [expr {$x1 + 7.0}]] break
-    riser $upper $xt $yt
-    riser $lower $xb $yb
+    cap_taps $inst $upper $lower $offset
 }
 
 draw_tracks
@@ -299,3 +324,9 @@ foreach net {vdd vss rfin outp outn ibias cgg csd vb_tail vb_cg vb_cs vb_cas} {
             [expr {$net ni {cgg csd}}]
     }
 }
+
+# OUTPUT
+select top cell
+file mkdir build/gds
+gds write build/gds/cowbalo_lna_magic.gds
+quit -noprompt
