@@ -5,7 +5,6 @@
 drc off
 set top cowbalo_lna
 set scratch build/layout/cells
-set internal_um 0.005                      ;# Magic's internal unit in microns
 
 # DRAWING PRIMITIVES
 
@@ -43,7 +42,8 @@ proc device {name generator x y args} {
 
 # Terminal labels of the placed devices, as ::pin(INSTANCE,LABEL) = {{x y} ...}. The
 # generator cells are written to the scratch folder and read back, since Magic
-# gives no label positions of a child cell in batch mode.
+# gives no label positions of a child cell in batch mode. Each written cell
+# has its own scale.
 proc read_pins {} {
     file delete -force $::scratch
     file mkdir $::scratch
@@ -52,20 +52,35 @@ proc read_pins {} {
     cd $::scratch
     writeall force
     cd $here
-    set text [read [set handle [open $::scratch/$::top.mag]]]
-    close $handle
+    set text [mag_text $::top]
+    set parent [mag_unit $text]
     set pattern {use (\S+)\s+(\S+)\s*\n(?:timestamp \S+\s*\n)?transform (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)}
     foreach {- cell inst a b c d e f} [regexp -all -inline $pattern $text] {
-        set cell_text [read [set handle [open $::scratch/$cell.mag]]]
-        close $handle
+        set cell_text [mag_text $cell]
+        set child [mag_unit $cell_text]
         set label {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$}
         foreach {- x1 y1 x2 y2 name} [regexp -all -inline -line $label $cell_text] {
-            set x [expr {($x1 + $x2) / 2.0}]
-            set y [expr {($y1 + $y2) / 2.0}]
-            lappend ::pin($inst,$name) [list [expr {($a * $x + $b * $y + $c) * $::internal_um}] \
-                                             [expr {($d * $x + $e * $y + $f) * $::internal_um}]]
+            set x [expr {($x1 + $x2) / 2.0 * $child}]
+            set y [expr {($y1 + $y2) / 2.0 * $child}]
+            lappend ::pin($inst,$name) [list [expr {$a * $x + $b * $y + $c * $parent}] \
+                                             [expr {$d * $x + $e * $y + $f * $parent}]]
         }
     }
+}
+
+proc mag_text {cell} {
+    set handle [open $::scratch/$cell.mag]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Microns per unit of a written cell: 10 nm, divided by its magscale
+proc mag_unit {text} {
+    if {[regexp -line {^magscale (\d+) (\d+)$} $text - num den]} {
+        return [expr {0.01 * $num / $den}]
+    }
+    return 0.01
 }
 
 proc px {inst name} { return [lindex $::pin($inst,$name) 0 0] }
@@ -147,7 +162,7 @@ proc draw_tracks {} {
 # pad of its middle finger, widened along the bar for the via's end cover. Returns {gate_x gate_y drain_y source_y left right}.
 proc straps {inst} {
     set w [dict get $::params($inst) w]
-    set bottom [expr {[py $inst D0] - $w / 2.0}]
+    set bottom [expr {[lindex [concat {*}[lmap key [array names ::pin $inst,D*] {set ::pin($key)}]] 0 1] - $w / 2.0}]
     set yd [expr {$bottom + 0.6 * $w}]
     set ys [expr {$bottom + 0.2 * $w}]
     set h [expr {min(0.3, 0.1 * $w)}]
@@ -174,6 +189,30 @@ proc straps {inst} {
     rect v2 [expr {$xg - 0.105}] [expr {$yg - 0.105}] [expr {$xg + 0.105}] [expr {$yg + 0.105}]
     rect m3 [expr {$xg - 0.2}] [expr {$yg - 0.2}] [expr {$xg + 0.2}] [expr {$yg + 0.2}]
     return [list $xg $yg $yd $ys $left $right]
+}
+
+# Terminal risers of a transistor {gate drain source ring}: inside the device
+# where it is wide, otherwise on Metal3 stubs out of its sides (source left,
+# drain and gate right), so that narrow devices keep their risers apart.
+proc mos_risers {inst gate drain source ring} {
+    foreach {xg yg yd ys left right} [straps $inst] break
+    foreach {x1 - x2 -} $::bbox($inst) break
+    if {$right - $left > 3.2} {
+        riser $gate $xg $yg
+        riser $drain [expr {$right - 0.3}] $yd
+        riser $source [expr {$left + 0.6}] $ys
+    } else {
+        set xs [expr {$x1 - 1.0}]
+        set xd [expr {$x2 + 0.5}]
+        set xgs [expr {$x2 + 1.5}]
+        rect m3 $xs [expr {$ys - 0.2}] $left [expr {$ys + 0.2}]
+        rect m3 $right [expr {$yd - 0.2}] $xd [expr {$yd + 0.2}]
+        rect m3 $xg [expr {$yg - 0.2}] $xgs [expr {$yg + 0.2}]
+        riser $source $xs $ys
+        riser $drain $xd $yd
+        riser $gate $xgs $yg
+    }
+    riser $ring {*}[ring_tap $inst]
 }
 
 # Tap on the lower left corner of a device's guard ring, clear of the bottom
@@ -279,11 +318,7 @@ foreach {inst gate drain source} {
     xm2 g2 x2 vss
     xm4 g4 csd x2
 } {
-    foreach {xg yg yd ys left right} [straps $inst] break
-    riser $gate $xg $yg
-    riser $drain [expr {$right - 0.3}] $yd
-    riser $source [expr {$left + 0.6}] $ys
-    riser vss {*}[ring_tap $inst]
+    mos_risers $inst $gate $drain $source vss
 }
 
 # RESISTOR TERMINALS
