@@ -11,7 +11,6 @@ T {~10k, Ra x 5/2 keeps the ref density} 340 -510 0 0 0.25 0.25 {}
 T {follower that copies V(sref) onto Rsil, ref density at 27 C} 1440 -510 0 0 0.25 0.25 {}
 T {~3.6k rsil, 3100 ppm/K: about 58 uA, nearly flat in T, high at bcs} 2540 -510 0 0 0.25 0.25 {}
 T {mirror diode, 30 x 10u/2u carries both shares (78 uA)} 340 -310 0 0 0.25 0.25 {}
-T {estimated wire, 20f} 1440 -310 0 0 0.25 0.25 {}
 T {16 fingers, one M1 finger of current into the stack} 2540 -310 0 0 0.25 0.25 {}
 T {one M1 finger; drain held low by the follower shift} 340 -110 0 0 0.25 0.25 {}
 T {one seventh of M3; its drain is the rfin replica} 1440 -110 0 0 0.25 0.25 {}
@@ -218,11 +217,6 @@ model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1300 -350 1 0 {name=l23 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1300 -250 3 0 {name=l24 sig_type=std_logic lab=vss}
-C {capa.sym} 1300 -300 0 0 {name=Cw_pd
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
 C {lab_pin.sym} 2420 -350 1 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2360 -300 0 0 {name=l26 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2420 -250 3 0 {name=l27 sig_type=std_logic lab=dcg}

@@ -10,7 +10,6 @@ T {~41 ohm, Rtd over seven, keeps Vds - Vdsat of M3 above 60 mV} 2540 -710 0 0 0
 T {~210 ohm, centres low-f outp/outn balance over corners} 340 -510 0 0 0.25 0.25 {}
 T {~10k bias feed, puts the Cfb corner low enough for 0.4 GHz phase} 1440 -510 0 0 0.25 0.25 {}
 T {~0.95 pF, couples csd swing to gate} 2540 -510 0 0 0.25 0.25 {}
-T {estimated wire, 10f} 340 -310 0 0 0.25 0.25 {}
 N 220 -730 220 -750 {lab=outp}
 N 180 -700 160 -700 {lab=cgg}
 N 220 -670 220 -650 {lab=rfin}
@@ -98,8 +97,3 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 200 -350 1 0 {name=l17 sig_type=std_logic lab=cgg}
 C {lab_pin.sym} 200 -250 3 0 {name=l18 sig_type=std_logic lab=vss}
-C {capa.sym} 200 -300 0 0 {name=Cw_cgg
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}

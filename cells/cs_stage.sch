@@ -12,9 +12,6 @@ T {~50 ohm, de-Qs cascode gate} 1440 -510 0 0 0.25 0.25 {}
 T {~2 pF, local AC ground} 2540 -510 0 0 0.25 0.25 {}
 T {~89 ohm load, A near 3.9; its 0.50 V drop at ff_hot_low sets the stack margins} 340 -310 0 0 0.25 0.25 {}
 T {~196 ohm, CS output pole = CG output pole} 1440 -310 0 0 0.25 0.25 {}
-T {estimated wire, 20f} 2540 -310 0 0 0.25 0.25 {}
-T {estimated wire, 20f} 340 -110 0 0 0.25 0.25 {}
-T {estimated wire, 5f} 1440 -110 0 0 0.25 0.25 {}
 N 200 -730 200 -750 {lab=rfin}
 N 200 -670 200 -650 {lab=g2}
 N 1300 -730 1300 -750 {lab=vb_cs}
@@ -128,22 +125,7 @@ b=0
 m=1}
 C {lab_pin.sym} 2400 -350 1 0 {name=l21 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 2400 -250 3 0 {name=l22 sig_type=std_logic lab=vss}
-C {capa.sym} 2400 -300 0 0 {name=Cw_g2
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
 C {lab_pin.sym} 200 -150 1 0 {name=l23 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 200 -50 3 0 {name=l24 sig_type=std_logic lab=vss}
-C {capa.sym} 200 -100 0 0 {name=Cw_x2
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
 C {lab_pin.sym} 1300 -150 1 0 {name=l25 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 1300 -50 3 0 {name=l26 sig_type=std_logic lab=vss}
-C {capa.sym} 1300 -100 0 0 {name=Cw_g4
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}

@@ -15,15 +15,4 @@ Xcs vdd vss rfin csd outn vb_cs vb_cas cs_stage
 * BIAS
 Xbias vdd vss ibias vb_tail vb_cg vb_cs vb_cas bias_gen
 
-* ESTIMATED WIRE LOADS
-* Removed once the core is drawn and extracted.
-Cwire_rfin rfin vss 15f
-Cwire_csd csd vss 10f
-Cwire_outp outp vss 8f
-Cwire_outn outn vss 8f
-Cwire_vbtail vb_tail vss 5f
-Cwire_vbcg vb_cg vss 5f
-Cwire_vbcs vb_cs vss 5f
-Cwire_vbcas vb_cas vss 5f
-
 .ends cowbalo_lna

@@ -184,6 +184,12 @@ proc straps {inst} {
     set xg [lindex $gates [expr {[llength $gates] / 2}]]
     set yg [lindex [lsort -real -index 1 [concat {*}[lmap key [array names ::pin $inst,G*] {set ::pin($key)}]]] end 1]
     rect m1 [expr {$xg - 0.16}] [expr {$yg - 0.105}] [expr {$xg + 0.16}] [expr {$yg + 0.105}]
+    # A single finger's bottom gate contact stands alone, under the least
+    # Metal1 area, so its pad is widened.
+    if {[llength $gates] == 1} {
+        set yb [expr {2 * ($bottom + $w / 2.0) - $yg}]
+        rect m1 [expr {$xg - 0.23}] [expr {$yb - 0.105}] [expr {$xg + 0.23}] [expr {$yb + 0.105}]
+    }
     rect v1 [expr {$xg - 0.105}] [expr {$yg - 0.105}] [expr {$xg + 0.105}] [expr {$yg + 0.105}]
     rect m2 [expr {$xg - 0.35}] [expr {$yg - 0.145}] [expr {$xg + 0.35}] [expr {$yg + 0.145}]
     rect v2 [expr {$xg - 0.105}] [expr {$yg - 0.105}] [expr {$xg + 0.105}] [expr {$yg + 0.105}]
@@ -191,28 +197,36 @@ proc straps {inst} {
     return [list $xg $yg $yd $ys $left $right]
 }
 
-# Terminal risers of a transistor {gate drain source ring}: inside the device
-# where it is wide, otherwise on Metal3 stubs out of its sides (source left,
-# drain and gate right), so that narrow devices keep their risers apart.
-proc mos_risers {inst gate drain source ring} {
+# Terminal risers of a transistor {gate drain source}. On a wide device
+# each riser takes the first free x along its bar (the gate's along a Metal3
+# bar over the top gate contacts), or just right of the device. A narrow
+# device has its terminals brought out of its sides on Metal3 stubs (source
+# left, drain and gate right), which end where the risers are free.
+proc mos_risers {inst gate drain source} {
     foreach {xg yg yd ys left right} [straps $inst] break
     foreach {x1 - x2 -} $::bbox($inst) break
     if {$right - $left > 3.2} {
-        riser $gate $xg $yg
-        riser $drain [expr {$right - 0.3}] $yd
-        riser $source [expr {$left + 0.6}] $ys
+        foreach {net y x0} [list $drain $yd [expr {$left + 0.3}] $source $ys [expr {$left + 0.6}] \
+                                 $gate $yg $xg] {
+            set x [free_x $net $x0 $y]
+            if {$x > $right} {
+                set x [free_x $net [expr {$x2 + 0.5}] $y]
+                if {$x > $x2 + 3.0} { error "no free x for the riser of $net at $inst" }
+            }
+            rect m3 [expr {min($x, $x0) - 0.2}] [expr {$y - 0.2}] [expr {max($x, $x0) + 0.2}] [expr {$y + 0.2}]
+            riser $net $x $y
+        }
     } else {
-        set xs [expr {$x1 - 1.0}]
-        set xd [expr {$x2 + 0.5}]
-        set xgs [expr {$x2 + 1.5}]
-        rect m3 $xs [expr {$ys - 0.2}] $left [expr {$ys + 0.2}]
-        rect m3 $right [expr {$yd - 0.2}] $xd [expr {$yd + 0.2}]
-        rect m3 $xg [expr {$yg - 0.2}] $xgs [expr {$yg + 0.2}]
+        set xs [free_x $source [expr {$x1 - 1.0}] $ys]
         riser $source $xs $ys
+        set xd [free_x $drain [expr {$x2 + 0.5}] $yd]
         riser $drain $xd $yd
-        riser $gate $xgs $yg
+        set xgr [free_x $gate [expr {$xd + 1.0}] $yg]
+        riser $gate $xgr $yg
+        rect m3 [expr {min($xs, $left)}] [expr {$ys - 0.2}] [expr {max($xs, $left)}] [expr {$ys + 0.2}]
+        rect m3 $right [expr {$yd - 0.2}] $xd [expr {$yd + 0.2}]
+        rect m3 $xg [expr {$yg - 0.2}] $xgr [expr {$yg + 0.2}]
     }
-    riser $ring {*}[ring_tap $inst]
 }
 
 # Tap on the lower left corner of a device's guard ring, clear of the bottom
@@ -258,106 +272,212 @@ proc cap_taps {inst upper lower x0} {
 }
 
 # PLACEMENT
-# Resistors and transistors sit in one row, the routing channel above it, and
-# the capacitors above that. x advances past each device with a gap.
+# Resistors and NMOS devices sit in the lower row, the PMOS devices in the
+# upper one, with the routing channel between them and the capacitors above.
+# x advances past each device with a gap.
 cellname rename (UNNAMED) $top
 set mos {guard 1 topc 1 botc 1 conn_gates 1 viagate 0 viasrc +75 viadrn +75}
-set next_x 0
+set rppd {bar 0}
 
 proc row_device {name generator y gap args} {
     device $name $generator $::next_x $y {*}$args
     set ::next_x [expr {[lindex $::bbox($name) 2] + $gap}]
 }
 
-# resistor array with a shorted dummy at each end, then the transistors
-row_device xrdummy1 rppd 0 1.5 w 2.0 l 1.61 bar 0
-row_device xrcg rppd 0 1.5 w 2.0 l 1.61 bar 0
-row_device xrc rppd 0 1.5 w 2.0 l 1.46 bar 0
-row_device xrcs rppd 0 1.5 w 4.0 l 1.23 bar 0
-row_device xrdummy2 rppd 0 3 w 2.0 l 1.61 bar 0
-row_device xrg rppd 0 1.5 w 4.0 l 0.5 bar 0
-row_device xrb1 rppd 0 1.5 w 0.5 l 9.5 bar 0
-row_device xrb2 rppd 0 3 w 0.5 l 9.5 bar 0
-row_device xm3 sg13_lv_nmos 0 3 w 5.72 l 2.0 nf 7 {*}$mos
-row_device xm1 sg13_lv_nmos 0 4 w 3.0 l 0.13 nf 7 {*}$mos
-row_device xm2 sg13_lv_nmos 0 4 w 3.2 l 0.13 nf 100 {*}$mos
-row_device xm4 sg13_lv_nmos 0 4 w 1.6 l 0.13 nf 100 {*}$mos
-set row_top 0
-foreach inst [array names ::bbox] { set row_top [expr {max($row_top, [lindex $::bbox($inst) 3])}] }
-set channel 20
+proc row_top {insts} {
+    set top -1e9
+    foreach inst $insts { set top [expr {max($top, [lindex $::bbox($inst) 3])}] }
+    return $top
+}
 
-# capacitors, in two rows over the resistors and the transistors they serve;
-# C_in and C_byp are split into units that the generator can draw
-set cy1 [expr {$row_top + $channel + 2.0}]
+# LOWER ROW
+set next_x 0
+
+# rppd array of the balance: R_CG, R_c and R_CS with the law's reference
+# resistor Ra, a shorted dummy at each end
+row_device xrdummy1 rppd 0 1.5 w 2.0 l 1.34 {*}$rppd
+row_device xrcg rppd 0 1.5 w 2.0 l 1.34 {*}$rppd
+row_device xrc rppd 0 1.5 w 2.0 l 1.24 {*}$rppd
+row_device xrcs rppd 0 1.5 w 4.0 l 1.1 {*}$rppd
+row_device xra rppd 0 1.5 w 0.5 l 7.5 {*}$rppd
+row_device xrdummy2 rppd 0 3 w 2.0 l 1.34 {*}$rppd
+
+# other rppd
+foreach {inst w l} {
+    xrb1 0.5 19 xrb2 0.5 9.5 xrg 4.0 0.5 xrs3 8.0 1.0
+    xra1 0.5 18.75 xrtd 1.145 1.0 xrsh 0.5 10 xrupc 0.5 20 xrfcg 0.5 9.5 xrft 0.5 24
+    xry 0.5 11 xrupa 0.5 20 xrfcas 0.5 4 xrls 0.5 8 xrsk 0.5 4
+} {
+    row_device $inst rppd 0 3 w $w l $l {*}$rppd
+}
+
+# The 264 um rsil is drawn as eleven 24 um segments in series.
+set rsil_segments {}
+for {set k 1} {$k <= 11} {incr k} {
+    row_device xrsil$k rsil 0 2.5 w 0.5 l 24 bar 0 guard 0
+    lappend rsil_segments xrsil$k
+}
+set next_x [expr {$next_x + 2.0}]
+
+# reference group, common centroid with dummies: My | Mn1 | Mref | Mn1 | My
+set long {w 8 l 2.0}
+foreach {inst fingers} {xmrdummy1 1 xmy1 3 xmn1a 1 xmref 5 xmn1b 1 xmy2 3 xmrdummy2 1} {
+    row_device $inst sg13_lv_nmos 0 2 {*}$long nf $fingers {*}$mos
+}
+row_device xmsk sg13_lv_nmos 0 3 w 4 l 2.0 nf 1 {*}$mos
+
+# replicas
+row_device xm1r sg13_lv_nmos 0 3 w 5 l 0.13 nf 1 {*}$mos
+row_device xm4r sg13_lv_nmos 0 3 w 1.72 l 0.13 nf 1 {*}$mos
+row_device xmr4 sg13_lv_nmos 0 3 w 1.72 l 0.13 nf 2 {*}$mos
+
+# tail group, common centroid with dummies: M3 | Mtd | M3
+foreach {inst fingers} {xm3dummy1 1 xm3a 7 xmtd 2 xm3b 7 xm3dummy2 1} {
+    row_device $inst sg13_lv_nmos 0 2 w 10 l 1.0 nf $fingers {*}$mos
+}
+set next_x [expr {$next_x + 2.0}]
+
+# amplifier: M1, then M2 around its replica Mr2, then M4
+row_device xm1 sg13_lv_nmos 0 4 w 5.0 l 0.13 nf 7 {*}$mos
+foreach {inst fingers} {xm2dummy1 1 xm2a 72 xmr2 2 xm2b 73 xm2dummy2 1} {
+    row_device $inst sg13_lv_nmos 0 2 w 3.2 l 0.13 nf $fingers {*}$mos
+}
+row_device xm4 sg13_lv_nmos 0 4 w 1.72 l 0.13 nf 145 {*}$mos
+set lower [array names ::bbox]
+set channel_bottom [expr {[row_top $lower] + 1.5}]
+
+# UPPER ROW
+# The channel carries one track per net, bottom to top: nets of the lower row,
+# nets of the PMOS row, and the nets of capacitor plates, whose risers come
+# down through the PMOS row and so should meet as few others as possible. The
+# capacitors' vss has its own track at the top (vss_caps), joined to vss at
+# the left end of the channel.
+set nets {
+    vss s3 x2 g4 sref sn1 sy ssk xr st yr yy ibias vb_cs outp outn
+    pd dcg ncg nt dcas ncas ncs vdd
+    vb_tail vb_cg vb_cas csd cgg rfin g2 vss_caps
+}
+set channel_top [expr {$channel_bottom + [llength $nets] * $track_pitch + 1.0}]
+set next_x 0
+set upper {}
+foreach {inst fingers l} {
+    xmps 30 2.0 xmpc 16 2.0 xmpsh 2 2.0 xmpa 16 2.0 xmpcs 35 2.0 xmfc 32 0.13 xmfa 16 0.13
+} {
+    row_device $inst sg13_lv_pmos $channel_top 4 w 10 l $l nf $fingers {*}$mos
+    lappend upper $inst
+}
+
+# CAPACITORS
+# Two rows over the devices; C_in and C_byp, and the 36 um filter capacitors,
+# are split into units that the generator can draw.
+set cy1 [expr {[row_top $upper] + 6.0}]
 set cy2 [expr {$cy1 + 36.0}]
-device xcfb cap_cmim 2 $cy1 w 25 l 25
-device xcin1 cap_cmim 32 $cy1 w 29 l 29
-device xcin2 cap_cmim 65 $cy1 w 29 l 29
-device xcin3 cap_cmim 32 $cy2 w 29 l 29
-device xcin4 cap_cmim 65 $cy2 w 29 l 29
-device xcbyp1 cap_cmim 99 $cy1 w 18 l 18
-device xcbyp2 cap_cmim 121 $cy1 w 18 l 18
-device xcbyp3 cap_cmim 99 $cy2 w 18 l 18
-device xcbyp4 cap_cmim 121 $cy2 w 18 l 18
+set capacitors {}
+set next_x 0
+foreach {inst size row} {
+    xcft1 18 1 xcft2 18 1 xcfcg1 18 1 xcfcg2 18 1 xcfcas 25 1 xcfb 25 1 xcin1 29 1 xcin2 29 1
+    xcft3 18 2 xcft4 18 2 xcfcg3 18 2 xcfcg4 18 2 xcbyp1 18 2 xcbyp2 18 2 xcin3 29 2 xcin4 29 2
+    xcbyp3 18 2 xcbyp4 18 2
+} {
+    if {$row == 2 && ![info exists row2_started]} { set next_x 0; set row2_started 1 }
+    row_device $inst cap_cmim [set cy$row] 5 w $size l $size
+    lappend capacitors $inst
+}
 
 read_pins
 
 # TRACKS
-set nets {vss vb_tail rfin outp cgg vb_cg csd outn x2 g2 vb_cs g4 vb_cas vdd}
-set ty [expr {$row_top + 1.5}]
+set ty [expr {$channel_bottom + 0.5}]
 foreach net $nets {
-    track $net $ty [expr {$net in {vss vdd} ? 1.0 : 0.5}]
+    track $net $ty [expr {$net in {vss vdd vss_caps} ? 1.0 : 0.5}]
     set ty [expr {$ty + $track_pitch}]
 }
 
 # TRANSISTOR TERMINALS
-# {instance gate drain source}
-foreach {inst gate drain source} {
-    xm3 vb_tail rfin vss
-    xm1 cgg outp rfin
-    xm2 g2 x2 vss
-    xm4 g4 csd x2
-} {
-    mos_risers $inst $gate $drain $source vss
+# {instance gate drain source ring}; dummies have every terminal on vss.
+set transistors {
+    xmrdummy1 vss vss vss vss  xmrdummy2 vss vss vss vss
+    xmy1 ibias pd sy vss  xmy2 ibias pd sy vss
+    xmn1a ibias pd sn1 vss  xmn1b ibias pd sn1 vss
+    xmref ibias ibias sref vss  xmsk ibias vb_cs ssk vss
+    xm1r ncg dcg xr vss  xm4r ncas dcas yr vss  xmr4 vb_cas ncs yy vss
+    xm3dummy1 vss vss vss vss  xm3dummy2 vss vss vss vss
+    xm3a vb_tail rfin s3 vss  xm3b vb_tail rfin s3 vss  xmtd nt xr st vss
+    xm1 cgg outp rfin vss
+    xm2dummy1 vss vss vss vss  xm2dummy2 vss vss vss vss
+    xm2a g2 x2 vss vss  xm2b g2 x2 vss vss  xmr2 vb_cs yy vss vss
+    xm4 g4 csd x2 vss
+    xmps pd pd vdd vdd  xmpc pd dcg vdd vdd  xmpsh pd nt vdd vdd  xmpa pd dcas vdd vdd
+    xmpcs pd ncs vdd vdd  xmfc dcg vss ncg ncg  xmfa dcas vss ncas ncas
 }
 
+# The ring taps and the resistor ends sit at fixed places, so their risers
+# are drawn first and the transistors' risers find free x around them.
+foreach {inst gate drain source ring} $transistors {
+    riser $ring {*}[ring_tap $inst]
+}
 # RESISTOR TERMINALS
 # {instance top bottom}
-foreach {inst upper lower} {
-    xrdummy1 vss vss
-    xrdummy2 vss vss
-    xrcg vdd outp
-    xrc csd outn
-    xrcs vdd csd
-    xrg vb_cas g4
-    xrb1 vb_cg cgg
-    xrb2 vb_cs g2
+foreach {inst upper_net lower_net} {
+    xrdummy1 vss vss  xrdummy2 vss vss
+    xrcg vdd outp  xrc csd outn  xrcs vdd csd  xra sref vss
+    xrb1 vb_cg cgg  xrb2 vb_cs g2  xrg vb_cas g4  xrs3 s3 vss
+    xra1 sn1 vss  xrtd st vss  xrsh nt xr  xrupc vdd ncg  xrfcg ncg vb_cg  xrft nt vb_tail
+    xry yr vss  xrupa vdd ncas  xrfcas ncas vb_cas  xrls ncs vb_cs  xrsk ssk vss
 } {
     foreach {xt yt xb yb} [res_taps $inst] break
-    riser $upper $xt $yt
-    riser $lower $xb $yb
+    riser $upper_net $xt $yt
+    riser $lower_net $xb $yb
+}
+
+# rsil chain from sy to vss: the segments are joined on Metal3, top to top
+# and bottom to bottom in turn, so the last one ends at its top.
+set taps {}
+foreach inst $rsil_segments { lappend taps [res_taps $inst] }
+foreach {xt yt xb yb} [lindex $taps 0] break
+riser sy $xb $yb
+for {set k 0} {$k < 10} {incr k} {
+    foreach {xt0 yt0 xb0 yb0} [lindex $taps $k] break
+    foreach {xt1 yt1 xb1 yb1} [lindex $taps [expr {$k + 1}]] break
+    if {$k % 2 == 0} {
+        rect m3 [expr {$xt0 - 0.2}] [expr {$yt0 - 0.2}] [expr {$xt1 + 0.2}] [expr {$yt1 + 0.2}]
+    } else {
+        rect m3 [expr {$xb0 - 0.2}] [expr {$yb0 - 0.2}] [expr {$xb1 + 0.2}] [expr {$yb1 + 0.2}]
+    }
+}
+foreach {xt yt xb yb} [lindex $taps end] break
+riser vss $xt $yt
+
+foreach {inst gate drain source ring} $transistors {
+    mos_risers $inst $gate $drain $source
 }
 
 # CAPACITOR PLATES
-# {instance top bottom first_tap_x}. The upper row's risers pass under the
-# lower row, so their taps start further in than those of the caps below.
-foreach {inst upper lower offset} {
-    xcfb csd cgg 3
-    xcin1 rfin g2 3 xcin2 rfin g2 3 xcin3 rfin g2 11 xcin4 rfin g2 11
-    xcbyp1 vb_cas vss 3 xcbyp2 vb_cas vss 3 xcbyp3 vb_cas vss 9 xcbyp4 vb_cas vss 9
-} {
-    cap_taps $inst $upper $lower $offset
+# {instance top bottom}
+set plates {
+    xcft1 vb_tail vss_caps xcft2 vb_tail vss_caps xcft3 vb_tail vss_caps xcft4 vb_tail vss_caps
+    xcfcg1 vb_cg vss_caps xcfcg2 vb_cg vss_caps xcfcg3 vb_cg vss_caps xcfcg4 vb_cg vss_caps
+    xcfcas vb_cas vss_caps xcfb csd cgg
+    xcin1 rfin g2 xcin2 rfin g2 xcin3 rfin g2 xcin4 rfin g2
+    xcbyp1 vb_cas vss_caps xcbyp2 vb_cas vss_caps xcbyp3 vb_cas vss_caps xcbyp4 vb_cas vss_caps
 }
+foreach {inst upper_net lower_net} $plates {
+    cap_taps $inst $upper_net $lower_net 2.0
+}
+
+# capacitors' vss to vss, left of every riser
+set x_join [expr {[tcl::mathfunc::min {*}$::track_span(vss) {*}$::track_span(vss_caps)] - 2.0}]
+while {[blocked vss $x_join $::track(vss_caps)] ne ""} { set x_join [expr {$x_join - 0.5}] }
+riser vss $x_join $::track(vss_caps)
+lappend ::track_span(vss_caps) $x_join
 
 draw_tracks
 
 # PORTS
 # cgg and csd are labelled too, so that the extracted netlist keeps their names.
-foreach net {vdd vss rfin outp outn ibias cgg csd vb_tail vb_cg vb_cs vb_cas} {
-    if {[info exists ::track($net)]} {
-        pinlabel $net m3 [expr {[lindex [lsort -real $::track_span($net)] 0] - 0.7}] $::track($net) \
-            [expr {$net ni {cgg csd}}]
-    }
+foreach net {vdd vss rfin outp outn ibias cgg csd} {
+    pinlabel $net m3 [expr {[lindex [lsort -real $::track_span($net)] 0] - 0.7}] $::track($net) \
+        [expr {$net ni {cgg csd}}]
 }
 
 # OUTPUT
