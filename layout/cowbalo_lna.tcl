@@ -110,12 +110,13 @@ proc track {net y {width 0.5}} {
     set ::track_span($net) {}
 }
 
-# The riser of another net that a riser of net at x from y would meet, or ""
+# The riser that a riser of net at x from y would meet, or "". A riser of the
+# same net may lie exactly on it, but not beside it, to keep the vias apart.
 proc blocked {net x y} {
     set ty $::track($net)
     foreach other [array names ::risers] {
-        if {$other eq $net} continue
         foreach {ox oy1 oy2} $::risers($other) {
+            if {$other eq $net && abs($ox - $x) < 0.001} continue
             if {abs($ox - $x) < 1.0 && !(max($y,$ty) < $oy1 - 0.5 || min($y,$ty) > $oy2 + 0.5)} {
                 return "$other at x $ox"
             }
@@ -124,10 +125,11 @@ proc blocked {net x y} {
     return ""
 }
 
-# The first x from x0 in steps of 0.5 at which a riser of net from y meets none
-proc free_x {net x0 y} {
+# The first x from x0 in steps of 0.5 (leftward for a negative step) at which
+# a riser of net from y meets none
+proc free_x {net x0 y {step 0.5}} {
     set x $x0
-    while {[blocked $net $x $y] ne ""} { set x [expr {$x + 0.5}] }
+    while {[blocked $net $x $y] ne ""} { set x [expr {$x + $step}] }
     return $x
 }
 
@@ -144,7 +146,11 @@ proc riser {net x y} {
     lappend ::track_span($net) $x
 }
 
+# outp and outn are drawn over the same span, so that their wires match.
 proc draw_tracks {} {
+    set pair [concat $::track_span(outp) $::track_span(outn)]
+    set ::track_span(outp) $pair
+    set ::track_span(outn) $pair
     foreach net [array names ::track] {
         if {[llength $::track_span($net)] == 0} { error "track $net has no riser" }
         set xs [lsort -real $::track_span($net)]
@@ -198,21 +204,26 @@ proc straps {inst} {
 }
 
 # Terminal risers of a transistor {gate drain source}. On a wide device
-# each riser takes the first free x along its bar (the gate's along a Metal3
-# bar over the top gate contacts), or just right of the device. A narrow
+# each riser takes the first free x along its bar from the side asked for
+# (drain, source, gate: left, right or middle), the gate's along a Metal3 bar
+# over the top gate contacts, or else just right of the device. A narrow
 # device has its terminals brought out of its sides on Metal3 stubs (source
 # left, drain and gate right), which end where the risers are free.
-proc mos_risers {inst gate drain source} {
+proc mos_risers {inst gate drain source {sides {left left middle}}} {
     foreach {xg yg yd ys left right} [straps $inst] break
     foreach {x1 - x2 -} $::bbox($inst) break
     if {$right - $left > 3.2} {
-        foreach {net y x0} [list $drain $yd [expr {$left + 0.3}] $source $ys [expr {$left + 0.6}] \
-                                 $gate $yg $xg] {
-            set x [free_x $net $x0 $y]
-            if {$x > $right} {
+        foreach net [list $drain $source $gate] y [list $yd $ys $yg] side $sides role {drain source gate} {
+            switch $side {
+                left { set x [free_x $net [expr {$left + 0.3}] $y] }
+                right { set x [free_x $net [expr {$right - 0.3}] $y -0.5] }
+                middle { set x [free_x $net $xg $y] }
+            }
+            if {$x > $right || $x < $left} {
                 set x [free_x $net [expr {$x2 + 0.5}] $y]
                 if {$x > $x2 + 3.0} { error "no free x for the riser of $net at $inst" }
             }
+            set x0 [expr {$role eq "gate" ? $xg : min(max($x, $left), $right)}]
             rect m3 [expr {min($x, $x0) - 0.2}] [expr {$y - 0.2}] [expr {max($x, $x0) + 0.2}] [expr {$y + 0.2}]
             riser $net $x $y
         }
@@ -291,20 +302,41 @@ proc row_top {insts} {
 }
 
 # LOWER ROW
+# The amplifier comes first, ordered so that csd, outp, outn, cgg and rfin stay
+# short: M2 beside M4 (x2), M4 beside the balance resistors (csd), R_CG beside
+# M1 (outp), M1 beside the tail group (rfin). The bias follows to the right.
 set next_x 0
 
-# rppd array of the balance: R_CG, R_c and R_CS with the law's reference
+# M2 around its replica Mr2, common centroid with dummies, then M4
+foreach {inst fingers} {xm2dummy1 1 xm2a 72 xmr2 2 xm2b 73 xm2dummy2 1} {
+    row_device $inst sg13_lv_nmos 0 2 w 3.2 l 0.13 nf $fingers {*}$mos
+}
+set next_x [expr {$next_x + 1.0}]
+row_device xm4 sg13_lv_nmos 0 3 w 1.72 l 0.13 nf 145 {*}$mos
+row_device xrg rppd 0 3 w 4.0 l 0.5 {*}$rppd
+
+# rppd array of the balance: R_CS, R_c and R_CG with the law's reference
 # resistor Ra, a shorted dummy at each end
-row_device xrdummy1 rppd 0 1.5 w 2.0 l 1.34 {*}$rppd
-row_device xrcg rppd 0 1.5 w 2.0 l 1.34 {*}$rppd
-row_device xrc rppd 0 1.5 w 2.0 l 1.24 {*}$rppd
+row_device xrdummy1 rppd 0 1.5 w 2.0 l 1.24 {*}$rppd
 row_device xrcs rppd 0 1.5 w 4.0 l 1.1 {*}$rppd
+row_device xrc rppd 0 1.5 w 2.0 l 1.24 {*}$rppd
+row_device xrcg rppd 0 1.5 w 2.0 l 1.34 {*}$rppd
 row_device xra rppd 0 1.5 w 0.5 l 7.5 {*}$rppd
 row_device xrdummy2 rppd 0 3 w 2.0 l 1.34 {*}$rppd
+row_device xrb1 rppd 0 3 w 0.5 l 19 {*}$rppd
 
-# other rppd
+# M1, then the tail group, common centroid with dummies: M3 | Mtd | M3
+row_device xm1 sg13_lv_nmos 0 3 w 5.0 l 0.13 nf 7 {*}$mos
+foreach {inst fingers} {xm3dummy1 1 xm3a 7 xmtd 2 xm3b 7 xm3dummy2 1} {
+    row_device $inst sg13_lv_nmos 0 2 w 10 l 1.0 nf $fingers {*}$mos
+}
+set next_x [expr {$next_x + 1.0}]
+row_device xrs3 rppd 0 3 w 8.0 l 1.0 {*}$rppd
+row_device xrb2 rppd 0 3 w 0.5 l 9.5 {*}$rppd
+set amplifier_end $next_x
+
+# bias resistors
 foreach {inst w l} {
-    xrb1 0.5 19 xrb2 0.5 9.5 xrg 4.0 0.5 xrs3 8.0 1.0
     xra1 0.5 18.75 xrtd 1.145 1.0 xrsh 0.5 10 xrupc 0.5 20 xrfcg 0.5 9.5 xrft 0.5 24
     xry 0.5 11 xrupa 0.5 20 xrfcas 0.5 4 xrls 0.5 8 xrsk 0.5 4
 } {
@@ -320,29 +352,15 @@ for {set k 1} {$k <= 11} {incr k} {
 set next_x [expr {$next_x + 2.0}]
 
 # reference group, common centroid with dummies: My | Mn1 | Mref | Mn1 | My
-set long {w 8 l 2.0}
 foreach {inst fingers} {xmrdummy1 1 xmy1 3 xmn1a 1 xmref 5 xmn1b 1 xmy2 3 xmrdummy2 1} {
-    row_device $inst sg13_lv_nmos 0 2 {*}$long nf $fingers {*}$mos
+    row_device $inst sg13_lv_nmos 0 2 w 8 l 2.0 nf $fingers {*}$mos
 }
 row_device xmsk sg13_lv_nmos 0 3 w 4 l 2.0 nf 1 {*}$mos
 
 # replicas
-row_device xm1r sg13_lv_nmos 0 3 w 5 l 0.13 nf 1 {*}$mos
-row_device xm4r sg13_lv_nmos 0 3 w 1.72 l 0.13 nf 1 {*}$mos
-row_device xmr4 sg13_lv_nmos 0 3 w 1.72 l 0.13 nf 2 {*}$mos
-
-# tail group, common centroid with dummies: M3 | Mtd | M3
-foreach {inst fingers} {xm3dummy1 1 xm3a 7 xmtd 2 xm3b 7 xm3dummy2 1} {
-    row_device $inst sg13_lv_nmos 0 2 w 10 l 1.0 nf $fingers {*}$mos
-}
-set next_x [expr {$next_x + 2.0}]
-
-# amplifier: M1, then M2 around its replica Mr2, then M4
-row_device xm1 sg13_lv_nmos 0 4 w 5.0 l 0.13 nf 7 {*}$mos
-foreach {inst fingers} {xm2dummy1 1 xm2a 72 xmr2 2 xm2b 73 xm2dummy2 1} {
-    row_device $inst sg13_lv_nmos 0 2 w 3.2 l 0.13 nf $fingers {*}$mos
-}
-row_device xm4 sg13_lv_nmos 0 4 w 1.72 l 0.13 nf 145 {*}$mos
+row_device xm1r sg13_lv_nmos 0 4 w 5 l 0.13 nf 1 {*}$mos
+row_device xm4r sg13_lv_nmos 0 4 w 1.72 l 0.13 nf 1 {*}$mos
+row_device xmr4 sg13_lv_nmos 0 4 w 1.72 l 0.13 nf 2 {*}$mos
 set lower [array names ::bbox]
 set channel_bottom [expr {[row_top $lower] + 1.5}]
 
@@ -358,7 +376,9 @@ set nets {
     vb_tail vb_cg vb_cas csd cgg rfin g2 vss_caps
 }
 set channel_top [expr {$channel_bottom + [llength $nets] * $track_pitch + 1.0}]
-set next_x 0
+
+# PMOS over the bias only
+set next_x [expr {$amplifier_end + 4.0}]
 set upper {}
 foreach {inst fingers l} {
     xmps 30 2.0 xmpc 16 2.0 xmpsh 2 2.0 xmpa 16 2.0 xmpcs 35 2.0 xmfc 32 0.13 xmfa 16 0.13
@@ -368,21 +388,27 @@ foreach {inst fingers l} {
 }
 
 # CAPACITORS
-# Two rows over the devices; C_in and C_byp, and the 36 um filter capacitors,
-# are split into units that the generator can draw.
-set cy1 [expr {[row_top $upper] + 6.0}]
-set cy2 [expr {$cy1 + 36.0}]
+# The amplifier's capacitors sit right over the channel, above the devices
+# they serve: C_byp over M2, C_fb over the resistors, C_in over M1 and the
+# tail. The bias filter capacitors sit over the PMOS row. C_in, C_byp and the
+# 36 um filter capacitors are split into units that the generator can draw.
+set cy [expr {$channel_top + 4.0}]
 set capacitors {}
-set next_x 0
-foreach {inst size row} {
-    xcft1 18 1 xcft2 18 1 xcfcg1 18 1 xcfcg2 18 1 xcfcas 25 1 xcfb 25 1 xcin1 29 1 xcin2 29 1
-    xcft3 18 2 xcft4 18 2 xcfcg3 18 2 xcfcg4 18 2 xcbyp1 18 2 xcbyp2 18 2 xcin3 29 2 xcin4 29 2
-    xcbyp3 18 2 xcbyp4 18 2
-} {
-    if {$row == 2 && ![info exists row2_started]} { set next_x 0; set row2_started 1 }
-    row_device $inst cap_cmim [set cy$row] 5 w $size l $size
+foreach {inst size x y} [list \
+    xcbyp1 18 10 $cy  xcbyp2 18 34 $cy  xcbyp3 18 10 [expr {$cy + 28}]  xcbyp4 18 34 [expr {$cy + 28}] \
+    xcfb 25 140 $cy \
+    xcin1 29 178 $cy  xcin2 29 213 $cy  xcin3 29 178 [expr {$cy + 39}]  xcin4 29 213 [expr {$cy + 39}]] {
+    device $inst cap_cmim $x $y w $size l $size
     lappend capacitors $inst
 }
+set by [expr {[row_top $upper] + 6.0}]
+set next_x [expr {$amplifier_end + 4.0}]
+foreach inst {xcft1 xcft2 xcfcg1 xcfcg2 xcft3 xcft4 xcfcg3 xcfcg4} {
+    row_device $inst cap_cmim $by 6 w 18 l 18
+    lappend capacitors $inst
+}
+row_device xcfcas cap_cmim $by 6 w 25 l 25
+lappend capacitors xcfcas
 
 read_pins
 
@@ -448,8 +474,18 @@ for {set k 0} {$k < 10} {incr k} {
 foreach {xt yt xb yb} [lindex $taps end] break
 riser vss $xt $yt
 
+# Wide amplifier devices take their risers at the ends that face their
+# neighbours {drain source gate}.
+array set sides {
+    xm2b {right left right}  xm4 {right left left}  xm1 {left right left}
+    xm3a {right left middle}  xm3b {left left middle}
+}
 foreach {inst gate drain source ring} $transistors {
-    mos_risers $inst $gate $drain $source
+    if {[info exists sides($inst)]} {
+        mos_risers $inst $gate $drain $source $sides($inst)
+    } else {
+        mos_risers $inst $gate $drain $source
+    }
 }
 
 # CAPACITOR PLATES
