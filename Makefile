@@ -12,7 +12,7 @@ CROSSINGS        := ff_hot_low,ff_cold_wcs,tt_hot_high,tt_cold_low
 MISMATCH_CORNERS := tt,ss_hot,ff_cold
 JOBS             ?= 4
 
-.PHONY: all netlists layout benches test check clean crossings mismatch
+.PHONY: all netlists layout extract benches test check clean crossings mismatch
 
 all: benches
 
@@ -32,8 +32,17 @@ build/gds/cowbalo_lna.gds: layout/cowbalo_lna.tcl layout/extblock.py
 	@test -s build/gds/cowbalo_lna_magic.gds || { tail -20 build/layout/magic.log; echo "layout: Magic wrote no GDS"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/gds/cowbalo_lna_magic.gds $@
 
+# EXTRACTION
+# Magic writes every finger as a device of its own, so its netlist is
+# simulated with each transistor's fingers merged into one device.
+extract: build/extracted/cowbalo_lna_fingers.spice
+
+build/extracted/cowbalo_lna_fingers.spice: build/gds/cowbalo_lna.gds layout/merge_fingers.py $(NETLISTS) design/cowbalo_lna.sp
+	signoff extract layout/extract.toml cowbalo_lna
+	python3 layout/merge_fingers.py build/extracted/cowbalo_lna.spice $@
+
 # BENCHES AT THE TYPICAL CORNER
-benches: netlists
+benches: netlists extract
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/cowbalo.toml $$bench --corner tt || exit 1; \
 	done
@@ -64,7 +73,7 @@ test:
 	@cat tests/misses.txt
 
 # WHAT CI RUNS
-check: clean netlists layout test
+check: clean netlists layout extract test
 	@for config in $(CONFIGS); do \
 	  echo "=== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
