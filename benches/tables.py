@@ -245,6 +245,8 @@ def main():
     parser.add_argument("--insert", help="Markdown file whose marked lines the table replaces, "
                                          "between <!-- begin MARKER --> and <!-- end MARKER -->")
     parser.add_argument("--marker", default="results")
+    parser.add_argument("--view", help="view of every row, in place of the netlist column of the values "
+                                       "(signoff labels a bench that holds any schematic cell as schematic)")
     arguments = parser.parse_args()
     corners = arguments.corners.split(",")
     if not arguments.insert and not (arguments.out and arguments.title):
@@ -262,7 +264,7 @@ def main():
         elif arguments.kind == "signoff":
             views = {}
             for row, *_, view in values:
-                views.setdefault(row, set()).add(view)
+                views.setdefault(row, set()).add(arguments.view or view)
             table = corner_table(worst_by_corner(values, rows), rows, corners,
                                  markdown if arguments.insert else grid,
                                  {row: ", ".join(sorted(names)) for row, names in views.items()})

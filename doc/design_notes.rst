@@ -138,3 +138,131 @@ Noise listing carried repeated and spaced names
   (``nr1_body thermal noise``).
 - Fix: the block-share measurement accepts a repeated or spaced name for a
   component, which it never sums, and still fails on a repeated device total.
+
+Phase error at the low band edge
+--------------------------------
+
+The phase error of the first cut peaked at 0.4 GHz, where the high-pass of
+R_b1 and C_fb at the CG gate (5 kohm with 0.95 pF, corner near 33 MHz) still
+leads outp. A longer R_b1 lowers that corner, but the boost loop then gains a
+unity crossing near 3 MHz, where the pin looks open behind the board DC block,
+and the bias settles later. We ran R_b1 at one to four times its length
+(``signoff sim signoff/cowbalo.toml ac``, ``loop`` and ``func``, ``--samples 0``,
+schematic with estimated wire loads, on the first cut's bias):
+
+.. list-table::
+   :header-rows: 1
+
+   * - R_b1 (length)
+     - phase tt
+     - phase ss_hot
+     - phase ff_cold
+     - loop_pm tt
+     - crossings, pin open
+     - settle_us tt
+   * - 5 kohm (9.5 um)
+     - 3.81
+     - 3.88
+     - 4.50
+     - 90.2 (2.26 GHz)
+     - 2
+     - 0.96
+   * - 10 kohm (19 um)
+     - 2.73
+     - 3.65
+     - 2.61
+     - 89.4 (2.28 GHz)
+     - 2
+     - 1.00
+   * - 15 kohm (28.5 um)
+     - 2.64
+     - 3.58
+     - 2.50
+     - 85.8 (3 MHz)
+     - 2, and 2 with the source
+     - 1.01
+   * - 20 kohm (38 um)
+     - 2.60
+     - 3.55
+     - 2.45
+     - 81.0 (2.8 MHz)
+     - 2, and 2 with the source
+     - no figure, not settled at 1.2 us
+
+- Cause: the phase lead of the R_b1 C_fb high-pass at 0.4 GHz.
+- Fix: R_b1 at twice its length (10 kohm, 19 um), which the shaped bias
+  keeps. It takes most of the gain in phase (4.50 to 2.61 degrees at
+  ff_cold), adds no crossing and costs 0.04 us of settling. Beyond that the
+  worst phase is at the top of the band, so a longer R_b1 buys little, while
+  the low-frequency crossing appears and the bias no longer settles before the
+  tone.
+
+Choice of the bias
+------------------
+
+Two circuits were built to hold gm1 R_CG' by construction, each on the same
+benches: a constant-gm core (a beta multiplier of K = 16 whose unit is six
+fingers of 3 um at M1's length, its drains held equal by a five-transistor
+amplifier, and a start-up driven by ibias), and the reference mirror with its
+law shaped from ibias (doc/bias_shaped_mirror.rst). The figures are from the
+schematic with estimated wire loads: the systematic imbalance from the ac
+bench with ``--samples 0`` at the five corners and the four crossings, the
+sigma from 30 samples at tt, the least Vds - Vdsat at DC over every MOS of
+cowbalo_lna, and the supply current at 1.2 V and 27 C over the process and
+passive corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - Constant-gm core
+     - Shaped mirror
+   * - systematic imbalance, tt / ss_hot / ss_cold / ff_cold / ss_hot_bcs (dB)
+     - at most 0.3
+     - 0.100 / 0.146 / 0.270 / 0.105 / 0.109
+     - 0.168 / 0.246 / 0.213 / 0.159 / 0.159
+   * - systematic imbalance, ff_hot_low / ff_cold_wcs / tt_hot_high / tt_cold_low (dB)
+     - at most 0.3
+     - 0.294 / 0.128 / 0.114 / 0.259
+     - 0.241 / 0.231 / 0.246 / 0.267
+   * - imbalance sigma, 30 samples at tt (dB)
+     - at most 0.2
+     - 0.162
+     - 0.102
+   * - least Vds - Vdsat at DC (mV)
+     - at least 50
+     - -218 (a stacked replica), seven devices under 50
+     - 64 (Mtd, ff_hot_low)
+   * - supply current at 1.2 V, 27 C, greatest (mA)
+     - at most 7.5
+     - 7.44 (ff, bcs)
+     - 6.74 (ff, bcs)
+   * - S11, worst of corners and crossings (dB)
+     - -10 aimed
+     - -9.23
+     - -10.49
+   * - phase with mismatch, worst (deg)
+     - 5 aimed
+     - 5.30
+     - 4.73
+   * - self-biased loops to show stable and started
+     - 
+     - the core with its start-up, and the amplifier that holds its drains
+     - none
+
+The constant-gm figures were taken from netlists written outside the
+repository, with the same benches run through a copy of the configuration;
+they were not drawn as schematics. Its core tracks M1 only at M1's own length
+(a core of long devices left 1.1 to 1.5 dB of spread over the corners), so it
+meets the sigma budget with core area and a large K rather than long devices.
+Its column of vdd, the level PMOS, Vgs1 and the tail leaves seven devices
+under 50 mV at ss_hot_bcs and ff_hot_low, and its holding amplifier is a
+second feedback loop, whose margin (73 to 80 degrees) was taken only with an
+exploration deck and would need a bench of its own.
+
+We kept the shaped mirror. It meets every budget with margin to spare on
+headroom, S11 and phase, it has no self-biased block, so it needs no start-up
+and adds no loop, and it is the smaller circuit to draw. Its risk is that the
+rsil share relies on the kit moving rsil and rppd together at the passive
+corners, which the shaped-mirror note states.

@@ -117,6 +117,11 @@ class TablesTest(unittest.TestCase):
         self.assertNotIn("old table", lines)
         self.assertEqual(lines[-2:], ["<!-- end results -->", "after"])
 
+    def test_view_given(self):
+        rows = self.table("signoff", "--values", str(CASE / "values.csv"), "--view", "extracted core")
+        self.assertEqual(rows["gain"][1], "extracted core")
+        self.assertEqual(rows["imbalance"][1], "extracted core")
+
     def test_insert_without_markers_fails(self):
         page = self.folder / "page.md"
         page.write_text("# Page\n<!-- begin results -->\n")
