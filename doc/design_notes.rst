@@ -266,3 +266,97 @@ headroom, S11 and phase, it has no self-biased block, so it needs no start-up
 and adds no loop, and it is the smaller circuit to draw. Its risk is that the
 rsil share relies on the kit moving rsil and rppd together at the passive
 corners, which the shaped-mirror note states.
+
+Gates shorted to the substrate through the guard ring
+-----------------------------------------------------
+
+The first layout took each gate up to Metal3 over the top side of the device's
+guard ring, with that side's contacts switched off. LVS found the gates of
+every transistor on one net with the substrate and vb_tail (``signoff run
+signoff/cowbalo_lna.toml --only lvs``, on a test layout of the two stages).
+
+- Cause: the generator keeps the ring's Metal1 on a side without contacts.
+- Fix: the gate is taken up on the contact pad of its middle finger, whose
+  Metal1 is widened along the gate bar for the via's end cover, and the
+  source and drain fingers keep their Metal2 to the lower three quarters of
+  the diffusion to leave room for it.
+
+Last drain of an even finger count unconnected
+----------------------------------------------
+
+LVS counted six NMOS in the layout of the two stages against four in the
+schematic: the last finger of M2 and of M4 (100 fingers each then) had a drain
+of its own.
+
+- Cause: with an even finger count the generator labels every source and
+  drain but the last drain, so the script found no stripe to strap there.
+- Fix: where the labels number one fewer than the fingers plus one, the
+  script adds the last drain one finger pitch past the last stripe.
+
+Small Metal1 and EXTBlock faults of the generators
+--------------------------------------------------
+
+KLayout's deck found, on the whole core: the lone bottom gate contact of each
+single-finger 0.13 um device under the least Metal1 area (M1.d), and the
+EXTBlock of every rsil segment 0.17 um from the pSD of its guard ring
+(EXTB.c, 44 markers). Magic writes rppd without EXTBlock at all.
+
+- Fix: the script widens the lone bottom pad to 0.46 um, the rsil segments
+  are drawn without a guard ring (their body is the substrate, tied to vss by
+  the other rings), and ``layout/extblock.py`` adds EXTBlock over the poly of
+  each salicide-blocked PolyRes body, heads included, as Magic draws it on
+  rsil.
+
+Terminal positions read at the wrong scale
+------------------------------------------
+
+A test layout of three devices placed its straps half as far from the origin
+as its devices.
+
+- Cause: Magic writes a cell at the coarsest scale that holds its contents,
+  so the top cell came out at 10 nm while the generator cells were at 5 nm.
+  Before that, a fixed scale kept in a global named ``unit`` was overwritten
+  by the generators' own global of that name.
+- Fix: the script reads each written cell's magscale, and keeps its own
+  names out of the generators' way.
+
+Long signal tracks on the first floorplan
+-----------------------------------------
+
+The first floorplan placed the resistors at one end of the device row and the
+amplifier's transistors at the other. Magic's extraction gave 159 fF of wiring
+on csd, 195 fF on g2, 116 fF on rfin, 48.5 fF on outp and 4.8 fF on outn,
+against the schematic's estimates of 10 to 20 fF, and the core's gain row
+fell to 12.89 dB at ss_hot (``signoff run signoff/cowbalo_lna.toml``, extracted
+core, each finger a device).
+
+- Cause: the csd, rfin and g2 tracks ran the length of the core, about
+  450 um.
+- Fix: the amplifier was regrouped apart from the bias, each device beside
+  the one it shares a net with (M2 and M4 on x2, M4 and the balance resistors
+  on csd, R_CG and M1 on outp, M1 and the tail on rfin), with its capacitors
+  right over it, and the risers taken at the facing ends of the wide devices.
+  csd fell to 125 fF, outp to 27 fF and rfin to 95 fF, and the gain row met
+  with 14.09 dB or more. outp and outn are now drawn on tracks of one span,
+  but outp still carries M1's drain wiring, 27 fF against 7.7 fF on outn.
+
+Transistor fingers simulated one by one
+---------------------------------------
+
+With Magic's extraction the netlist held 486 transistor fingers, each a device
+of its own, against 20 transistors in the schematic. The two-tone transient of the sign-off run had not
+finished after 11 minutes of CPU time at each corner (10 ns of it took two
+minutes), and the AC figures at tt fell to 13.77 dB of gain and -8.54 dB of
+S11, against 14.97 dB and -11.52 dB on the schematic.
+
+- Cause: the kit's models carry per-device terms (the fringe capacitance
+  cfrw is divided by the finger count), so 145 separate fingers carry more
+  capacitance than one device of 145 fingers. A single M2 gave the same DC
+  current both ways but 50 % more imaginary drain admittance as separate
+  fingers (a one-device AC run). Magic also gives each finger the whole area
+  of both diffusions beside it, so a shared one counts twice.
+- Fix: ``layout/merge_fingers.py`` merges the parallel fingers of each
+  transistor into one device with ng, and leaves its junctions to the kit's
+  formula for that finger count, as in the schematic. The wiring capacitance
+  stays Magic's. The netlist holds 23 transistors (the dummies' three
+  groups among them), and the whole sign-off run takes about seven minutes. The same AC run gives 14.79 dB and -11.82 dB.
