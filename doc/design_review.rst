@@ -33,7 +33,8 @@ the first cut departs from these fixes.
      - The reference is PTAT over rppd (50 uA at 27 C), made in the harness
        from the corner's rsh_rppd and temperature.
      - The ac bench prints ``iref_ua`` at each corner; rows ``imbalance`` and
-       ``phase`` at every corner. The crossings are not run yet (see 7).
+       ``phase`` at every corner; the crossings table (see 7). The
+       revision below replaced the plain PTAT mirror with a shaped law.
    * - 3
      - The tail noise enters with the source and is never cancelled; with
        gamma 4/3 and 85 C the noise figure reached 4.6 to 5.2 dB at ss_hot.
@@ -62,8 +63,10 @@ the first cut departs from these fixes.
        source conditions.
      - Row ``loop_pm``; the loop command's own tests (a known two-pole loop,
        two crossings and two source conditions in both orders, a netlist
-       without the net, two gates on the net, a loop that never crosses
-       unity).
+       without the net, gates of two devices on the net, a device written as
+       finger lines, a loop that never crosses unity, a loop still above
+       unity at either end of the sweep, a broken line that ngspice only
+       warns about).
    * - 6
      - Bias filters of 0.5 us left the bias short when the transistor
        transient was measured, and the run count pushed CI towards 30
@@ -80,7 +83,9 @@ the first cut departs from these fixes.
      - costs margin at the crossings
      - The crossings (ff at 1.08 V and 85 C, ss with bcs at 85 C, ff with wcs
        at -40 C) run once outside CI before the corners close.
-     - Not run yet. Listed in signoff/pending under ``crossings``.
+     - ss with bcs at 85 C became the locked corner ``ss_hot_bcs``. The other
+       crossings, with tt at 1.32 V and 85 C and at 1.08 V and -40 C, are run
+       by ``make crossings`` on the extracted core (doc/crossings.rst).
 
 Review of the revision
 ----------------------
