@@ -116,12 +116,61 @@ operating point at 1.2 us (a 4 us transient of the same deck, schematic).
 Cascode headroom at the two-tone troughs
 ----------------------------------------
 
-The twotone bench gives a least Vds - Vdsat of M2 between -94 mV (ss_hot) and
--43 mV (tt), and of M4 of -18 mV at ss_hot and more than +40 mV elsewhere
-(``signoff run``, schematic). M2 leaves saturation at the troughs of the beat
-envelope at every corner. IIP3 still meets its row (-6.1 dBm at ss_hot) but
-not the stretch row. This is not mended in the first cut and is open for the
-corner work.
+On the first cut the twotone bench gave a least Vds - Vdsat of M2 between
+-94 mV (ss_hot) and -43 mV (tt), and of M4 of -18 mV at ss_hot (``signoff
+run``, schematic). With the shaped bias, M2 at 145 fingers and the extracted
+core, the sign-off run (``signoff run signoff/cowbalo.toml``) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M2 (mV)
+     - M4 (mV)
+     - IIP3 (dBm)
+   * - tt
+     - 18.6
+     - 129.5
+     - -4.91
+   * - ss_hot
+     - 17.5
+     - 13.0
+     - -4.44
+   * - ss_cold
+     - -1.1
+     - 120.2
+     - -4.12
+   * - ff_cold
+     - 13.5
+     - 257.0
+     - -5.54
+   * - ss_hot_bcs
+     - 15.9
+     - -27.3
+     - -4.34
+
+At the crossings (doc/crossings.rst) M4 reaches -51.7 mV at ff_hot_low and M2
+-3.9 mV at tt_cold_low. At DC every device keeps 74 mV or more at the locked
+corners and 63.5 mV at the crossings.
+
+- Cause: the beat peaks swing csd and outn by up to 0.3 V while M1 cuts off,
+  and the drop across R_CS grows at 85 C with the bcs passives.
+- Not mended: M2 and M4 leave saturation only at the deepest troughs, by up
+  to 52 mV, and IIP3 meets its row with 4.4 dB or more to spare. The iip3
+  stretch row of -5 dBm is missed at ff_cold (-5.54 dBm).
+
+Headroom probes of the two-tone bench
+-------------------------------------
+
+The twotone bench read the saturation voltage of M2 and M4 from the devices
+themselves (``@n.xlna.xcs.xm2...[vdss]``), which the extracted netlist renames.
+
+- Fix: one finger of each is copied outside the amplifier and driven with
+  the nets' voltages (g2, x2, g4, csd) through ideal buffers, which do not
+  load them. At tt and ss_hot the copies gave the devices' own margins within
+  0.001 mV for M2 and 0.5 uV for M4 (``signoff sim ... twotone``, schematic,
+  first-cut bias, both read in one run). The finger sizes in the deck must
+  follow cs_stage.
 
 Noise bench listed no device contributions
 ------------------------------------------
