@@ -138,3 +138,62 @@ Noise listing carried repeated and spaced names
   (``nr1_body thermal noise``).
 - Fix: the block-share measurement accepts a repeated or spaced name for a
   component, which it never sums, and still fails on a repeated device total.
+
+Power-up with a late reference and a slow supply
+------------------------------------------------
+
+The bias has no self-biased branch, so we ran two power-ups besides the func
+bench's own, at tt, ss_hot, ss_cold, ff_cold and ss_hot_bcs (schematic). In
+the first the reference arrives 2 us after the supply (supply 0 to vdd over
+0.5 us from t = 0, refon 0 to 1 over 0.5 us from 2 us). In the second the
+supply and the reference ramp together over 10 us. Both are copies of the
+func deck with no tone, run to 5 us and 15 us, and are compared with a third
+copy that keeps the func ramps and runs to 5 us. Final values are means over
+the last 0.2 us of each run, and the settling time is where the supply
+current enters its 1 % band for good, as in the func bench. The runs were
+``signoff sim build/startup/startup.toml BENCH --corner
+tt,ss_hot,ss_cold,ff_cold,ss_hot_bcs -j 2 --samples 0`` with BENCH normal,
+late_ref and slow_ramp, after ``make netlists``. The scratch configuration
+(which includes signoff/cowbalo.toml), the decks and the measurement script
+are not kept in the repository.
+
+Reference 2 us after the supply:
+
+==========  ============  ============  =========  ==========
+Corner      Current (mA)  Settled (us)  Peak (mA)  Worst node
+==========  ============  ============  =========  ==========
+tt          5.739         2.654         5.87       < 0.001 %
+ss_hot      5.166         2.684         5.36       < 0.001 %
+ss_cold     4.363         2.687         4.52       < 0.001 %
+ff_cold     6.347         2.630         6.45       < 0.001 %
+ss_hot_bcs  6.781         2.630         6.92       < 0.001 %
+==========  ============  ============  =========  ==========
+
+Supply and reference ramped over 10 us:
+
+==========  ============  ============  =========  ==========
+Corner      Current (mA)  Settled (us)  Peak (mA)  Worst node
+==========  ============  ============  =========  ==========
+tt          5.739         9.890         5.75       < 0.001 %
+ss_hot      5.166         9.878         5.18       < 0.001 %
+ss_cold     4.363         9.892         4.37       < 0.001 %
+ff_cold     6.347         9.902         6.35       < 0.001 %
+ss_hot_bcs  6.781         9.893         6.79       < 0.001 %
+==========  ============  ============  =========  ==========
+
+"Settled" counts from t = 0. "Worst node" is the largest error of vb_tail,
+vb_cg, vb_cs and vb_cas against the normal power-up at the same corner, and
+the currents agree with it to the same precision. Every corner reaches the
+normal operating point in both variants, and no node sticks. With the late
+reference the current settles 0.63 to 0.69 us after the reference starts and
+overshoots by 3.8 % at most. Before that it is 0.10 to 0.20 mA, with vb_cg
+and vb_cas pulled to 0.39 to 0.54 V and vb_tail at most 71 mV. Under the
+slow ramp the current follows the supply, overshoots by 0.2 % at most and
+enters its band about 0.1 us before the ramp ends.
+
+Note that it is the normal power-up that overshoots. Its supply current
+peaks near the end of the 0.5 us ramp at 6.51 mA (ff_cold) to 9.18 mA
+(ss_hot_bcs), which is 3 % to 72 % above the final value (ss_cold is the
+largest). Its idle window, 1.0 to 1.2 us, also reads the current 0.26 %
+(ss_hot) and 0.44 % (ss_cold) above its value at 4.8 to 5.0 us, which is the
+slow tail that the func bench does not catch (listed miss).
