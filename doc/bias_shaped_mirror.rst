@@ -203,8 +203,9 @@ Not met, or not covered:
   but the iip3 stretch row of -5 dBm is missed at six of the nine points.
 - The vb_cg and vb_cas filters are 10 ns and 6 ns, shorter than the 25 to
   50 ns aimed at. Both were shortened to settle the CS replica with M2.
-- The delayed-reference power-up (reference 2 us after the supply, supply
-  ramped over 10 us) was not run.
+- The delayed-reference and slow-ramp power-ups were run later and are
+  recorded in the design notes (power-up with a late reference and a slow
+  supply).
 
 Failures met on the way
 -----------------------
