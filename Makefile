@@ -87,7 +87,7 @@ readme: netlists
 	done
 	python3 benches/tables.py signoff --values $(BENCHES:%=build/schematic.%.csv) --corners $(CORNERS) \
 	  --insert README.md --marker schematic --view schematic \
-	  --intro "Schematic, from signoff sim signoff/cowbalo.toml BENCH --schematic for every bench, written by make readme."
+	  --intro "Schematic, with no estimated wire loads since the core is drawn, from signoff sim signoff/cowbalo.toml BENCH --schematic for every bench, written by make readme."
 	python3 benches/tables.py signoff --values build/signoff/cowbalo/spec/values.csv --corners $(CORNERS) \
 	  --insert README.md --marker extracted --view "extracted core" \
 	  --intro "Extracted core with the mixer's schematic, from signoff run signoff/cowbalo.toml (make check), written by make readme."

@@ -26,6 +26,7 @@ class Row:
         self.printed = printed
         self.bench, _, self.figure = settings["figure"].partition(".")
         self.at = settings.get("at", {})
+        self.corners = settings.get("corners")
         if not printed and (self.low is None) == (self.high is None):
             raise TableError(f"row {self.name} must have exactly one of min and max")
 
@@ -80,14 +81,15 @@ def read_values(path):
         if len(record) != 5:
             raise TableError(f"{path} line {number} has {len(record)} fields, not 5")
         row, where, text, _, view = record
+        # CORNER, then the row's own conditions (temp=27 vdd=1.2) and a sample number
         words = where.split()
-        if len(words) == 3 and words[1] == "sample" and words[2].isdigit():
-            corner, sample = words[0], int(words[2])
-        elif len(words) == 1:
-            corner, sample = words[0], None
-        else:
+        rest = [word for word in words[1:] if not re.fullmatch(r"\w+=[-+0-9.eE]+", word)]
+        if not words:
+            raise TableError(f"{path} line {number} names no place")
+        if rest and not (len(rest) == 2 and rest[0] == "sample" and rest[1].isdigit()):
             raise TableError(f"{path} line {number} names the place '{where}', "
-                             f"not CORNER or CORNER sample N")
+                             f"not CORNER, conditions and sample N")
+        corner, sample = words[0], (int(rest[1]) if rest else None)
         try:
             value = float(text)
         except ValueError:
@@ -198,11 +200,13 @@ def corner_table(found, rows, corners, layout=grid, views=None):
         present = [corner for corner in corners if (row.name, corner) in found]
         if not present:
             continue
+        # a row that names fewer corners is not judged at the others
+        judged = [corner for corner in corners if row.corners is None or corner in row.corners]
         cells = [row.name, row.limit()] + ([views.get(row.name, "")] if views is not None else [])
-        cells += [f"{found[(row.name, corner)]:.2f}" if corner in present else "" for corner in corners]
-        figures = cells[-len(corners):]
+        cells += [f"{found[(row.name, corner)]:.2f}" if corner in present
+                  else "" if corner in judged else "n/a" for corner in corners]
         missed = [corner for corner in present if not row.meets(found[(row.name, corner)])]
-        absent = [corner for corner in corners if corner not in present]
+        absent = [corner for corner in judged if corner not in present]
         if row.printed:
             cells.append("printed")
         elif missed:

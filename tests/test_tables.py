@@ -69,6 +69,22 @@ class TablesTest(unittest.TestCase):
             rows = self.table("signoff", "--values", self.values(text), corners="hot")
             self.assertEqual(rows["gain"], ["at least 13", "schematic", "13.20", "met"])
 
+    def test_row_conditions_kept_with_their_corner(self):
+        text = ("row,where,value,unit,netlist\n"
+                "power,hot temp=27 vdd=1.2,6.5,mW,schematic\npower,cold temp=27 vdd=1.2,12.5,mW,schematic\n")
+        rows = self.table("signoff", "--values", self.values(text))
+        self.assertEqual(rows["power"], ["at most 12", "schematic", "6.50", "12.50", "missed at cold"])
+
+    def test_row_with_fewer_corners(self):
+        limits = self.folder / "limits.toml"
+        limits.write_text((CASE / "limits.toml").read_text().replace(
+            'max = 12\nat = {vdd = 1.2, temp = 27}', 'max = 12\nat = {vdd = 1.2, temp = 27}\ncorners = ["hot"]'))
+        text = "row,where,value,unit,netlist\npower,hot temp=27 vdd=1.2,6.5,mW,schematic\n"
+        done, rows = self.run_tables("signoff", "--values", self.values(text), "--limits", str(limits))
+        self.assertEqual(done.returncode, 0, done.stderr)
+        rows = {row[0]: row[1:] for row in rows}
+        self.assertEqual(rows["power"], ["at most 12", "schematic", "6.50", "n/a", "met"])
+
     # MISMATCH SPREAD
     def test_mismatch_known_spread(self):
         rows = self.run_tables("mismatch", "--values", str(CASE / "values.csv"), "--rows", "imbalance")[1]

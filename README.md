@@ -97,9 +97,41 @@ each process and passive corner. A row missed only as a stretch row is shown
 as a miss and gates nothing.
 
 <!-- begin schematic -->
+Schematic, with no estimated wire loads since the core is drawn, from signoff sim signoff/cowbalo.toml BENCH --schematic for every bench, written by make readme.
+
+| Row | Limit | View | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs | Status |
+|---|---|---|---|---|---|---|---|---|
+| gain | at least 13 | schematic | 15.20 | 14.71 | 15.22 | 15.72 | 14.95 | met |
+| s11 | at most -9 | schematic | -11.95 | -10.89 | -11.26 | -12.74 | -12.58 | met |
+| nf | at most 4.5 | schematic | 3.56 | 4.08 | 2.97 | 2.94 | 4.05 | met |
+| imbalance | at most 1 | schematic | 0.55 | 0.63 | 0.62 | 0.55 | 0.53 | met |
+| phase | at most 6 | schematic | 3.31 | 4.05 | 3.12 | 2.65 | 3.67 | met |
+| iip3 | at least -10 | schematic | -5.02 | -4.64 | -4.32 | -5.60 | -4.50 | met |
+| power | at most 12 | schematic | 6.89 | 5.97 | n/a | 8.09 | 7.80 | met |
+| loop_pm | at least 45 | schematic | 77.91 | 79.56 | 76.19 | 76.21 | 80.67 | met |
+| function_tt | at least 13 | schematic | 16.49 | n/a | n/a | n/a | n/a | met |
+| function | at least 13 | schematic | 16.49 | 16.21 | 16.69 | 16.84 | 16.11 | met |
+| iip3_stretch | at least -5 | schematic | -5.02 | -4.64 | -4.32 | -5.60 | -4.50 | missed (stretch) at tt, ff_cold |
+| nf_stretch | at most 3.5 | schematic | 3.56 | 4.08 | 2.97 | 2.94 | 4.05 | missed (stretch) at tt, ss_hot, ss_hot_bcs |
 <!-- end schematic -->
 
 <!-- begin extracted -->
+Extracted core with the mixer's schematic, from signoff run signoff/cowbalo.toml (make check), written by make readme.
+
+| Row | Limit | View | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs | Status |
+|---|---|---|---|---|---|---|---|---|
+| gain | at least 13 | extracted core | 14.79 | 14.24 | 14.78 | 15.37 | 14.56 | met |
+| s11 | at most -9 | extracted core | -11.82 | -10.43 | -11.00 | -13.18 | -12.46 | met |
+| nf | at most 4.5 | extracted core | 3.58 | 4.12 | 2.99 | 2.94 | 4.07 | met |
+| imbalance | at most 1 | extracted core | 0.68 | 0.67 | 0.73 | 0.66 | 0.66 | met |
+| phase | at most 6 | extracted core | 2.00 | 2.79 | 1.73 | 2.30 | 2.60 | met |
+| iip3 | at least -10 | extracted core | -4.91 | -4.44 | -4.12 | -5.54 | -4.34 | met |
+| power | at most 12 | extracted core | 6.66 | 5.80 | n/a | 7.79 | 7.51 | met |
+| loop_pm | at least 45 | extracted core | 78.97 | 80.64 | 77.14 | 77.10 | 81.93 | met |
+| function_tt | at least 13 | extracted core | 16.26 | n/a | n/a | n/a | n/a | met |
+| function | at least 13 | extracted core | 16.26 | 15.98 | 16.48 | 16.62 | 15.88 | met |
+| iip3_stretch | at least -5 | extracted core | -4.91 | -4.44 | -4.12 | -5.54 | -4.34 | missed (stretch) at ff_cold |
+| nf_stretch | at most 3.5 | extracted core | 3.58 | 4.12 | 2.99 | 2.94 | 4.07 | missed (stretch) at tt, ss_hot, ss_hot_bcs |
 <!-- end extracted -->
 
 Both tables are written by `make readme` through `benches/tables.py`, from the
@@ -174,8 +206,9 @@ ones judged.
 | `make crossings`, `make mismatch` | runs outside CI, written to doc/crossings.rst and doc/mismatch.rst |
 | `make plots`, `make readme` | the layout picture, and the results tables of this page |
 
-<!-- begin times -->
-<!-- end times -->
+On this machine (8 cores, with other simulations running beside it), `make`
+took 3 min 50 s and `make check` 5 min 24 s from a clean build folder, most
+of it in the two-tone and power-up transients of the extracted core.
 
 `.ci/run` installs what it uses and calls `make check`.
 
