@@ -1,7 +1,3 @@
-# Magic script that draws the cowbalo_lna core with the kit's device generators.
-# Run from the project root: magic -dnull -noconsole -rcfile $RCFILE layout/cowbalo_lna.tcl
-# It writes build/gds/cowbalo_lna_magic.gds, which layout/extblock.py completes.
-
 drc off
 set top cowbalo_lna
 set scratch build/layout/cells
@@ -101,7 +97,6 @@ proc fingers {inst kind} {
 # Every net has one horizontal Metal3 track in a channel. Device and capacitor
 # terminals reach it by vertical Metal4 risers, each at its own x.
 set track_pitch 1.2
-set track_width 0.5
 set riser_width 0.5
 
 proc track {net y {width 0.5}} {
@@ -393,22 +388,18 @@ foreach {inst fingers l} {
 # tail. The bias filter capacitors sit over the PMOS row. C_in, C_byp and the
 # 36 um filter capacitors are split into units that the generator can draw.
 set cy [expr {$channel_top + 4.0}]
-set capacitors {}
 foreach {inst size x y} [list \
     xcbyp1 18 10 $cy  xcbyp2 18 34 $cy  xcbyp3 18 10 [expr {$cy + 28}]  xcbyp4 18 34 [expr {$cy + 28}] \
     xcfb 25 140 $cy \
     xcin1 29 178 $cy  xcin2 29 213 $cy  xcin3 29 178 [expr {$cy + 39}]  xcin4 29 213 [expr {$cy + 39}]] {
     device $inst cap_cmim $x $y w $size l $size
-    lappend capacitors $inst
 }
 set by [expr {[row_top $upper] + 6.0}]
 set next_x [expr {$amplifier_end + 4.0}]
 foreach inst {xcft1 xcft2 xcfcg1 xcfcg2 xcft3 xcft4 xcfcg3 xcfcg4} {
     row_device $inst cap_cmim $by 6 w 18 l 18
-    lappend capacitors $inst
 }
 row_device xcfcas cap_cmim $by 6 w 25 l 25
-lappend capacitors xcfcas
 
 read_pins
 
