@@ -469,3 +469,64 @@ peaks near the end of the 0.5 us ramp at 6.51 mA (ff_cold) to 9.18 mA
 largest). Its idle window, 1.0 to 1.2 us, also reads the current 0.26 %
 (ss_hot) and 0.44 % (ss_cold) above its value at 4.8 to 5.0 us, which is the
 slow tail that the func bench does not catch (listed miss).
+
+Balance of the extracted core
+-----------------------------
+
+The systematic imbalance (the ac bench with ``--samples 0``) met its budget of
+0.3 dB on the schematic with estimated wire loads, 0.267 dB at worst, but not
+on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_hot_bcs
+     - ff_hot_low
+     - ff_cold_wcs
+     - tt_hot_high
+     - tt_cold_low
+   * - imbalance (dB)
+     - 0.475
+     - 0.452
+     - 0.523
+     - 0.458
+     - 0.445
+     - 0.351
+     - 0.478
+     - 0.376
+     - 0.691
+   * - phase error (deg)
+     - 1.85
+     - 2.32
+     - 1.50
+     - 2.17
+     - 2.30
+     - 2.31
+     - 1.46
+     - 1.87
+     - 1.83
+
+(``signoff sim signoff/cowbalo.toml ac --samples 0`` and ``signoff sim
+benches/crossings.toml ac --samples 0``, extracted core.) With mismatch the
+imbalance row is met with 0.73 dB at worst of ten samples (ss_cold) and
+0.81 dB at worst of 100 (doc/mismatch.rst), against 1.0 dB.
+
+- Cause: outp/outn falls from -0.05 dB at 0.4 GHz to -0.47 dB at 2.5 GHz at
+  tt. outp carries 27 fF of wiring against 7.7 fF on outn (M1's drain wiring
+  is outp's alone), and csd carries 125 fF, which adds a second pole to the
+  CS path. The outn path then lags more in phase while outp falls more in
+  magnitude, so no single element restores both.
+- Tried, on the extracted netlist at tt (AC run of the ac deck with one
+  element changed): a longer R_c (1.24 to 1.42 um) moved the whole curve up
+  but left its slope at -0.33 to -0.42 dB and raised the phase error to
+  3.2 degrees; 10, 20 and 30 fF added on outn cut the top-edge imbalance to
+  0.40, 0.31 and 0.22 dB but raised the phase error to 3.0, 4.4 and 5.7
+  degrees.
+- Not mended: the drawn values are kept, with their phase error under
+  2.4 degrees. Restoring both would take less wiring on csd, whose M4 drain
+  straps and track dominate it, and outn wiring that matches outp's.
