@@ -137,6 +137,9 @@ Extracted core with the mixer's schematic, from signoff run signoff/cowbalo.toml
 Both tables are written by `make readme` through `benches/tables.py`, from the
 values.csv files that signoff writes. The crossings (doc/crossings.rst) and
 the longer mismatch run (doc/mismatch.rst) are run outside CI and recorded.
+Without mismatch the extracted core's imbalance is 0.44 to 0.69 dB at the top
+of the band, above the 0.3 dB that the bias holds on the schematic, because
+of the wiring on outp and csd (design notes, balance of the extracted core).
 
 ## Benches and what checks them
 
@@ -207,8 +210,9 @@ ones judged.
 | `make plots`, `make readme` | the layout picture, and the results tables of this page |
 
 On this machine (8 cores, with other simulations running beside it), `make`
-took 3 min 50 s and `make check` 5 min 24 s from a clean build folder, most
-of it in the two-tone and power-up transients of the extracted core.
+took 3 min 50 s and `make check` 5 min 24 s from a clean build folder, and
+`.ci/run` 5 min 35 s on a clean clone with an empty HOME, most of it in the
+two-tone and power-up transients of the extracted core.
 
 `.ci/run` installs what it uses and calls `make check`.
 
