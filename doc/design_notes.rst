@@ -250,65 +250,84 @@ Choice of the bias
 ------------------
 
 Two circuits were built to hold gm1 R_CG' by construction, each on the same
-benches: a constant-gm core (a beta multiplier of K = 16 whose unit is six
+benches: a constant-gm core in bias_gen, and the reference mirror with its
+law shaped from ibias (doc/bias_shaped_mirror.rst). The constant-gm core was
+built twice. The first (A) was a beta multiplier of K = 16 whose unit is six
 fingers of 3 um at M1's length, its drains held equal by a five-transistor
-amplifier, and a start-up driven by ibias), and the reference mirror with its
-law shaped from ibias (doc/bias_shaped_mirror.rst). The figures are from the
-schematic with estimated wire loads: the systematic imbalance from the ac
-bench with ``--samples 0`` at the five corners and the four crossings, the
-sigma from 30 samples at tt, the least Vds - Vdsat at DC over every MOS of
-cowbalo_lna, and the supply current at 1.2 V and 27 C over the process and
-passive corners.
+amplifier, with a start-up driven by ibias, written as netlists outside the
+repository. The second (B) was drawn as schematics: an 89 uA core of 30/0.3 um
+units with a 16 times wider device over a resistor partly of rsil, an
+amplifier holding the drains within 0.3 mV, a start-up of about 3 uA taken
+from ibias, and M3, M2 and the CG and cascode levels all fed from the core.
+The figures are from the schematic with estimated wire loads: the systematic
+imbalance from the ac bench with ``--samples 0`` at the five corners and the
+four crossings, the sigma from 30 samples at tt, the least Vds - Vdsat at DC
+over every MOS of cowbalo_lna, and the supply current at 1.2 V and 27 C over
+the process and passive corners.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Budget
-     - Constant-gm core
+     - Constant-gm core A
+     - Constant-gm core B
      - Shaped mirror
    * - systematic imbalance, tt / ss_hot / ss_cold / ff_cold / ss_hot_bcs (dB)
      - at most 0.3
      - 0.100 / 0.146 / 0.270 / 0.105 / 0.109
+     - 0.168 / 0.164 / 0.303 / 0.192 / 0.184
      - 0.168 / 0.246 / 0.213 / 0.159 / 0.159
    * - systematic imbalance, ff_hot_low / ff_cold_wcs / tt_hot_high / tt_cold_low (dB)
      - at most 0.3
      - 0.294 / 0.128 / 0.114 / 0.259
+     - 0.104 / 0.293 / 0.213 / 0.220
      - 0.241 / 0.231 / 0.246 / 0.267
    * - imbalance sigma, 30 samples at tt (dB)
      - at most 0.2
      - 0.162
+     - 0.106
      - 0.102
    * - least Vds - Vdsat at DC (mV)
      - at least 50
      - -218 (a stacked replica), seven devices under 50
+     - 21 (core device, ff_hot_low), 44 (cascode level PMOS, ss_hot_bcs)
      - 64 (Mtd, ff_hot_low)
    * - supply current at 1.2 V, 27 C, greatest (mA)
      - at most 7.5
      - 7.44 (ff, bcs)
+     - 6.80 (ff, bcs)
      - 6.74 (ff, bcs)
    * - S11, worst of corners and crossings (dB)
      - -10 aimed
      - -9.23
+     - -10.63
      - -10.49
-   * - phase with mismatch, worst (deg)
+   * - phase with ten mismatch samples, worst (deg)
      - 5 aimed
      - 5.30
+     - 5.67, over 5 at every corner
      - 4.73
    * - self-biased loops to show stable and started
      - 
      - the core with its start-up, and the amplifier that holds its drains
+     - the core with its start-up, and the amplifier that holds its drains
      - none
 
-The constant-gm figures were taken from netlists written outside the
-repository, with the same benches run through a copy of the configuration;
-they were not drawn as schematics. Its core tracks M1 only at M1's own length
-(a core of long devices left 1.1 to 1.5 dB of spread over the corners), so it
-meets the sigma budget with core area and a large K rather than long devices.
-Its column of vdd, the level PMOS, Vgs1 and the tail leaves seven devices
-under 50 mV at ss_hot_bcs and ff_hot_low, and its holding amplifier is a
-second feedback loop, whose margin (73 to 80 degrees) was taken only with an
-exploration deck and would need a bench of its own.
+Core A's figures were taken from netlists written outside the repository,
+with the same benches run through a copy of the configuration. Its core
+tracks M1 only at M1's own length (a core of long devices left 1.1 to 1.5 dB
+of spread over the corners), so it meets the sigma budget with core area and a
+large K rather than long devices, and its column of vdd, the level PMOS, Vgs1
+and the tail leaves seven devices under 50 mV at ss_hot_bcs and ff_hot_low.
+Core B reaches the sigma budget with its wider units, but its equal drains put
+one core device at its own Vgs, 21 mV from triode at ff_hot_low; lifting the
+drains gave the core a second stable state, at which the ac bench's operating
+point landed with -50 dB of gain. Its bias cell draws about 0.69 mA. Both
+cores hold their drains with an amplifier, a second feedback loop whose
+margin (73 to 80 degrees for A) was taken only with exploration decks, and
+would need a bench of its own, with a start-up whose release the func bench
+would have to show at every corner.
 
 We kept the shaped mirror. It meets every budget with margin to spare on
 headroom, S11 and phase, it has no self-biased block, so it needs no start-up
