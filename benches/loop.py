@@ -244,7 +244,7 @@ def split_gate(lines, gates):
     return netlist, node, vname
 
 
-def one_device(gates, source):
+def one_device(gates):
     """The gates on the net must be the fingers of one device: the same cell, subcircuit,
     bulk and pair of channel nets. An extractor writes each finger as its own line."""
     def signature(line):
@@ -456,7 +456,7 @@ def measure(options):
     gates = mos_gates(netlist_lines, options.net, netlist_path.name)
     if not gates:
         raise LoopError(f"expected one MOS device on net {options.net}, found 0")
-    one_device(gates, netlist_path.name)
+    one_device(gates)
     gate = gates[0]
     if gate.scope is None:
         path = []

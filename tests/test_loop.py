@@ -281,7 +281,7 @@ class LoopParsing(unittest.TestCase):
             "X1 s cgg d vss sg13_lv_nmos w=3u",
         ])
         lines = self.bench.logical_lines(text, "flat.sp")
-        self.bench.one_device(self.bench.mos_gates(lines, "cgg", "flat.sp"), "flat.sp")
+        self.bench.one_device(self.bench.mos_gates(lines, "cgg", "flat.sp"))
 
     def test_gates_of_two_devices_are_refused(self):
         for other in ("X1 d2 cgg s vss sg13_lv_nmos w=3u", "X1 d cgg s vdd sg13_lv_nmos w=3u",
@@ -290,7 +290,7 @@ class LoopParsing(unittest.TestCase):
                 lines = self.bench.logical_lines("X0 d cgg s vss sg13_lv_nmos w=3u\n" + other, "flat.sp")
                 gates = self.bench.mos_gates(lines, "cgg", "flat.sp")
                 with self.assertRaises(self.bench.LoopError):
-                    self.bench.one_device(gates, "flat.sp")
+                    self.bench.one_device(gates)
 
     def test_mos_cell_with_three_nodes_is_refused(self):
         lines = self.bench.logical_lines("XM1 d cgg s sg13_lv_nmos w=1u", "bad.sp")
