@@ -14,7 +14,7 @@ JOBS             ?= 4
 
 CORNERS          := tt,ss_hot,ss_cold,ff_cold,ss_hot_bcs
 
-.PHONY: all netlists layout extract plots readme benches test check clean crossings mismatch
+.PHONY: all netlists layout extract plots curves readme benches test check clean crossings mismatch
 
 all: benches
 
@@ -35,8 +35,20 @@ build/gds/cowbalo_lna.gds: layout/cowbalo_lna.tcl layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py build/gds/cowbalo_lna_magic.gds $@
 
 # PLOTS
-# The committed picture of the core, drawn from the built GDS with KLayout.
-plots: doc/layout.png
+# The committed picture of the core, drawn from the built GDS with KLayout, and
+# the datasheet's curves, drawn by doc/plots.py from runs outside CI. The
+# mismatch run gets its own folder, because signoff sim empties a bench's
+# folder before it runs.
+DATASHEET := build/signoff/cowbalo_datasheet
+
+plots: doc/layout.png curves
+
+curves: netlists extract
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
+	signoff sim benches/datasheet.toml curves --corner $(CORNERS) -j $(JOBS) --samples 0
+	signoff sim benches/datasheet.toml curves --corner tt -j $(JOBS) --samples 10 --out $(DATASHEET).mismatch
+	signoff sim benches/datasheet.toml loop --corner $(CORNERS) -j $(JOBS)
+	python3 doc/plots.py
 
 doc/layout.png: build/gds/cowbalo_lna.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py build/gds/cowbalo_lna.gds \

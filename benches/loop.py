@@ -4,14 +4,13 @@ import cmath
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
 
+from spice_run import SpiceError, deck_part, read_text, run_ngspice, write_spiceinit
+
 MOS_CELLS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
-KIT = "ihp-sg13g2"
-OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 F_START = 1e3
 F_STOP = 50e9
@@ -28,24 +27,12 @@ PROBE_GATE = "loop_probe_gate"
 PROBE_V = "vloop_probe"
 PROBE_I = "iloop_probe"
 
-# ngspice reports some broken lines only as warnings and then simulates without them
-NGSPICE_FAULTS = re.compile(
-    r"^\s*(error|fatal)|aborted|not a valid|can't find model|^\s*doanalyses",
-    re.IGNORECASE | re.MULTILINE)
 
-
-class LoopError(Exception):
+class LoopError(SpiceError):
     pass
 
 
 # NETLIST PARSING
-
-def read_text(path, what):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise LoopError(f"cannot read the {what} {path}: {error.strerror}")
-
 
 def strip_comment(line):
     line = line.split(";", 1)[0]
@@ -260,23 +247,6 @@ def one_device(gates):
 
 # DECKS
 
-def deck_part(text, folder):
-    """Input text for a deck in another folder: relative .lib and .include paths are made
-    absolute, and a closing .end is dropped so the rest of the deck still counts."""
-    def fix(match):
-        keyword, quote, quoted, bare, rest = match.groups()
-        path, quote = (quoted, quote) if quote else (bare, "")
-        section_only = keyword.strip().lower() == ".lib" and not rest.strip()
-        if section_only or path.startswith(("/", "~", "$")):
-            return match.group(0)
-        return f"{keyword}{quote}{(folder / path).resolve()}{quote}{rest}"
-
-    text = re.sub(r"(?im)^(\s*\.(?:lib|include|inc)\s+)(?:(['\"])(.+?)\2|(\S+))(.*)$",
-                  fix, text)
-    return "\n".join(line for line in text.splitlines()
-                     if line.strip().lower() != ".end") + "\n"
-
-
 def netlist_text(path, depth=0):
     """Netlist with its .include files written in, so a gate in an included cell can be split."""
     if depth > 20:
@@ -292,13 +262,6 @@ def netlist_text(path, depth=0):
         else:
             out.append(line)
     return "\n".join(out) + "\n"
-
-
-def write_spiceinit(folder):
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ngbehavior=hsa"]
-    lines += [f"osdi '{osdi / name}'" for name in OSDI_FILES if (osdi / name).is_file()]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def vector_names(path, node, vname):
@@ -331,32 +294,6 @@ def deck_text(condition, injection, header, netlist, harness, vectors, result):
         ".endc",
         ".end",
         ""])
-
-
-def run_ngspice(folder, deck, log, deadline):
-    remaining = deadline - time.monotonic()
-    if remaining <= 0:
-        raise LoopError(f"no time left for {deck} within {TIMEOUT_S} s")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdin=subprocess.DEVNULL,
-                              capture_output=True, text=True, timeout=remaining)
-    except FileNotFoundError:
-        raise LoopError("ngspice is not on PATH")
-    except OSError as error:
-        raise LoopError(f"cannot start ngspice: {error}")
-    except subprocess.TimeoutExpired:
-        raise LoopError(f"ngspice timed out on {deck} ({TIMEOUT_S} s for all runs)")
-    output = done.stdout + done.stderr
-    (folder / log).write_text(output)
-    fault = NGSPICE_FAULTS.search(output)
-    if done.returncode != 0 or fault:
-        if fault:
-            start = output.rfind("\n", 0, fault.start()) + 1
-            end = output.find("\n", fault.end())
-            reason = output[start:end if end >= 0 else None].strip()
-        else:
-            reason = f"exit code {done.returncode}"
-        raise LoopError(f"ngspice failed on {deck} ({reason}), see {folder / log}")
 
 
 def read_result(path):
@@ -528,7 +465,7 @@ def main(argv=None):
     options = arguments(argv)
     try:
         figures = measure(options)
-    except (LoopError, OSError) as error:
+    except (SpiceError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
     for name, value in figures:

@@ -173,16 +173,25 @@ def markdown(header, lines):
     return out + ["| " + " | ".join(cells) + " |" for cells in lines]
 
 
+def markers(path, marker):
+    """Comment lines around a table: reStructuredText comments in a .rst file, HTML ones elsewhere."""
+    if str(path).endswith(".rst"):
+        return f".. begin {marker}", f".. end {marker}"
+    return f"<!-- begin {marker} -->", f"<!-- end {marker} -->"
+
+
 def insert(path, marker, table):
-    """Replace the lines between <!-- begin MARKER --> and <!-- end MARKER --> of a file."""
-    begin, end = f"<!-- begin {marker} -->", f"<!-- end {marker} -->"
+    """Replace the lines between the begin and end markers of a file."""
+    begin, end = markers(path, marker)
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise TableError(f"cannot read {path}: {error}")
     if lines.count(begin) != 1 or lines.count(end) != 1 or lines.index(begin) > lines.index(end):
         raise TableError(f"{path} must hold {begin} once and {end} once after it")
-    lines[lines.index(begin) + 1:lines.index(end)] = table
+    # reStructuredText needs a blank line between a comment and a table
+    padding = [""] if str(path).endswith(".rst") else []
+    lines[lines.index(begin) + 1:lines.index(end)] = padding + table + padding
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -241,13 +250,14 @@ def main():
     parser.add_argument("--runs", help="run folders of signoff sim, with {bench} for the bench's name")
     parser.add_argument("--limits", default="signoff/cowbalo.limits.toml")
     parser.add_argument("--corners", required=True, help="corners in table order, comma separated")
-    parser.add_argument("--rows", help="rows of the mismatch table, comma separated")
+    parser.add_argument("--rows", help="rows of a mismatch or runs table, comma separated")
     parser.add_argument("--figures", default="", help="more figures of the runs, BENCH.NAME, comma separated")
     parser.add_argument("--out", help="file to write the table into")
     parser.add_argument("--title", default="")
     parser.add_argument("--intro", default="", help="paragraph above the table")
-    parser.add_argument("--insert", help="Markdown file whose marked lines the table replaces, "
-                                         "between <!-- begin MARKER --> and <!-- end MARKER -->")
+    parser.add_argument("--insert", help="file whose marked lines the table replaces, between "
+                                         "<!-- begin MARKER --> and <!-- end MARKER -->, or "
+                                         ".. begin MARKER and .. end MARKER in a .rst file")
     parser.add_argument("--marker", default="results")
     parser.add_argument("--view", help="view of every row, in place of the netlist column of the values "
                                        "(signoff labels a bench that holds any schematic cell as schematic)")
@@ -261,16 +271,23 @@ def main():
         if arguments.kind == "runs":
             if not arguments.runs:
                 raise TableError("a table of runs needs --runs")
+            if arguments.rows:
+                chosen = arguments.rows.split(",")
+                unknown = [name for name in chosen if name not in rows]
+                if unknown:
+                    raise TableError(f"the limits hold no row {', '.join(unknown)}")
+                rows = {name: rows[name] for name in chosen}
             rows |= printed_rows(filter(None, arguments.figures.split(",")))
-            table = corner_table(run_values(arguments.runs, rows, corners), rows, corners)
+            layout = markdown if arguments.insert and not arguments.insert.endswith(".rst") else grid
+            table = corner_table(run_values(arguments.runs, rows, corners), rows, corners, layout)
         elif not values:
             raise TableError(f"a {arguments.kind} table needs --values")
         elif arguments.kind == "signoff":
             views = {}
             for row, *_, view in values:
                 views.setdefault(row, set()).add(arguments.view or view)
-            table = corner_table(worst_by_corner(values, rows), rows, corners,
-                                 markdown if arguments.insert else grid,
+            layout = markdown if arguments.insert and not arguments.insert.endswith(".rst") else grid
+            table = corner_table(worst_by_corner(values, rows), rows, corners, layout,
                                  {row: ", ".join(sorted(names)) for row, names in views.items()})
         else:
             if not arguments.rows:

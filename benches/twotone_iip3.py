@@ -54,7 +54,7 @@ def im3_sides(level):
     return level[IM3_LOW] - level[TONE_LOW], level[IM3_HIGH] - level[TONE_HIGH]
 
 
-def measure(path, periods, pin_dbm):
+def measure(path, periods, pin_dbm, settled_db=SETTLED_DB):
     times, outp, outn = read_record(path)
 
     # two adjacent windows, the later ending at the last point
@@ -72,10 +72,10 @@ def measure(path, periods, pin_dbm):
     # An IM3 product that still moves between the windows means the bias has not
     # settled from the large-signal shift, so no figure is given.
     drift = max(abs(later - before) for later, before in zip(im3_sides(level), im3_sides(earlier)))
-    if drift > SETTLED_DB:
+    if drift > settled_db:
         raise MeasurementError(
             f"IM3 moves by {drift:.3f} dB between the windows ending at {(start + span) * 1e9:.4g} "
-            f"and {times[-1] * 1e9:.4g} ns (at most {SETTLED_DB:g} dB), so the record has not settled")
+            f"and {times[-1] * 1e9:.4g} ns (at most {settled_db:g} dB), so the record has not settled")
 
     iip3_low = pin_dbm + (level[TONE_LOW] - level[IM3_LOW]) / 2.0
     iip3_high = pin_dbm + (level[TONE_HIGH] - level[IM3_HIGH]) / 2.0
@@ -104,12 +104,14 @@ def main():
                              "last point (default 4)")
     parser.add_argument("--pin-dbm", type=finite_number, default=-25.0,
                         help="available input power per tone in dBm (default -25)")
+    parser.add_argument("--settled-db", type=finite_number, default=SETTLED_DB,
+                        help=f"largest IM3 change between the windows (default {SETTLED_DB:g} dB)")
     arguments = parser.parse_args()
 
     path = arguments.data or os.path.join(os.environ.get("SIGNOFF_DIR") or ".", "twotone.dat")
     try:
         iip3_low, iip3_high, iip3, im3_dbc, drift = measure(path, arguments.periods,
-                                                            arguments.pin_dbm)
+                                                            arguments.pin_dbm, arguments.settled_db)
     except MeasurementError as error:
         print(f"twotone_iip3: {error}", file=sys.stderr)
         return 1

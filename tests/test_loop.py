@@ -236,6 +236,7 @@ class LoopParsing(unittest.TestCase):
 
     @classmethod
     def setUpClass(cls):
+        sys.path.insert(0, str(BENCH.parent))
         spec = importlib.util.spec_from_file_location("loop_bench", BENCH)
         cls.bench = importlib.util.module_from_spec(spec)
         spec.loader.exec_module(cls.bench)

@@ -133,6 +133,27 @@ class TablesTest(unittest.TestCase):
         self.assertNotIn("old table", lines)
         self.assertEqual(lines[-2:], ["<!-- end results -->", "after"])
 
+    def test_insert_in_restructured_text(self):
+        page = self.folder / "page.rst"
+        page.write_text("Page\n====\n\n.. begin extracted\nold table\n.. end extracted\n\nafter\n")
+        done, _ = self.run_tables("signoff", "--values", str(CASE / "values.csv"), "--insert", str(page),
+                                  "--marker", "extracted", "--view", "extracted core")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        text = page.read_text()
+        self.assertNotIn("old table", text)
+        lines = text.splitlines()
+        self.assertEqual(lines[3:6], [".. begin extracted", "", ".. list-table::"])
+        rows = {row[0]: row[1:] for row in parse_table(text)}
+        self.assertEqual(rows["gain"], ["at least 13", "extracted core", "13.50", "12.50", "missed at cold"])
+        self.assertEqual(lines[-3:], [".. end extracted", "", "after"])
+
+    def test_runs_of_chosen_rows(self):
+        rows = self.table("runs", "--runs", str(CASE / "runs.{bench}"), "--rows", "gain",
+                          "--figures", "ac.dc_margin_mv")
+        self.assertEqual(list(rows), ["Row", "gain", "ac.dc_margin_mv"])
+        self.assertFails("no row nothing", "runs", "--runs", str(CASE / "runs.{bench}"),
+                         "--rows", "gain,nothing")
+
     def test_view_given(self):
         rows = self.table("signoff", "--values", str(CASE / "values.csv"), "--view", "extracted core")
         self.assertEqual(rows["gain"][1], "extracted core")

@@ -194,6 +194,12 @@ class TwoToneIIP3Test(unittest.TestCase):
         self.assertLess(self.window_ratio_db(-0.1), -0.3)
         self.assertFails(self.write_drifting("falling.dat", -0.1), "has not settled")
 
+    def test_wider_bound_takes_the_drift(self):
+        measured = self.measure(self.write_drifting("wide_bound.dat", 0.1), "--settled-db", "1.0")
+        self.assertAlmostEqual(measured["im3_drift_db"], self.window_ratio_db(0.1), delta=0.02)
+        self.assertFails(self.write_drifting("narrow_bound.dat", 0.1), "at most 0.2 dB",
+                         "--settled-db", "0.2")
+
     def test_small_drift_passes(self):
         ratio = self.window_ratio_db(0.05)
         self.assertLess(ratio, 0.3)

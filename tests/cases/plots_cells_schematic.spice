@@ -1,0 +1,4 @@
+* The cells of bench curves
+* cowbalo_lna
+.subckt cowbalo_lna vdd vss rfin outp outn ibias
+.ends
