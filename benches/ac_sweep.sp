@@ -8,6 +8,18 @@ op
 let iref_ua = i(viref)*1e6
 print iref_ua
 
+* DC LEVELS OF THE PINS
+let dc_rfin_v = v(pad)
+let dc_outp_v = v(outp)
+let dc_outn_v = v(outn)
+let dc_ibias_v = v(ibias)
+let supply_ma = -i(vdd)*1e3
+print dc_rfin_v
+print dc_outp_v
+print dc_outn_v
+print dc_ibias_v
+print supply_ma
+
 * SATURATED DEVICES
 * Every MOS of cowbalo_lna is meant to be saturated. dc_margin.py reads both
 * files, and finds these schematic devices by their nets once extracted.
