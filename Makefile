@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CELLS    := cg_stage cs_stage bias_gen mixer_quad
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
-BENCHES  := ac noise twotone func loop
+BENCHES  := ac noise twotone func loop model
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CROSSINGS        := ff_hot_low,ff_cold_wcs,tt_hot_high,tt_cold_low
@@ -13,8 +13,9 @@ MISMATCH_CORNERS := tt,ss_cold,ss_hot
 JOBS             ?= 4
 
 CORNERS          := tt,ss_hot,ss_cold,ff_cold,ss_hot_bcs
+comma            := ,
 
-.PHONY: all netlists layout extract plots curves readme benches test check clean crossings mismatch
+.PHONY: all netlists layout extract plots curves readme datasheet records model-runs benches test check clean crossings mismatch
 
 all: benches
 
@@ -103,6 +104,48 @@ readme: netlists
 	python3 benches/tables.py signoff --values build/signoff/cowbalo/spec/values.csv --corners $(CORNERS) \
 	  --insert README.md --marker extracted --view "extracted core" \
 	  --intro "Extracted core with the mixer's schematic, from signoff run signoff/cowbalo.toml (make check), written by make readme."
+
+# LONG RECORDS
+# Records too long for CI run on the model, fitted to the extracted core at
+# each corner by the model bench, and are written into doc/records.rst with
+# their plots, misses included.
+MODEL_RUNS := build/signoff/cowbalo.sim.model/spec/model
+RECORDS    := iip3 blocker sweeps
+
+records: $(RECORDS:%=record-%)
+
+model-runs: netlists extract
+	signoff sim signoff/cowbalo.toml model --corner $(CORNERS) -j $(JOBS) --samples 0
+
+record-%: model-runs
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
+	python3 model/records.py $* $(foreach corner,$(subst $(comma), ,$(CORNERS)),$(MODEL_RUNS)/$(corner))
+
+# DATASHEET TABLES
+# doc/datasheet.rst gets its tables from the same runs as the README: the model
+# bench and the extracted rows of the last sign-off run (make check), the
+# schematic runs of make readme, and the core's area from the LVS of
+# signoff/cowbalo_lna.toml. Its curves come from make plots and make records.
+MODEL_FIGURES := model.model_gain_db,model.transistor_gain_db,model.model_band_gain_db,model.model_imbalance_db,model.model_phase_error_deg,model.model_nf_db,model.model_iip3_dbm,model.fit_iip3_dbm,model.fit_im3_drift_db
+PIN_FIGURES   := ac.dc_rfin_v,ac.dc_outp_v,ac.dc_outn_v,ac.dc_ibias_v,ac.iref_ua,ac.supply_ma
+
+datasheet: readme
+	@test -s build/signoff/cowbalo_lna/report.json || { echo "datasheet: run make check first"; exit 1; }
+	python3 benches/tables.py runs --runs build/signoff/cowbalo --no-rows --figures $(PIN_FIGURES) \
+	  --corners $(CORNERS) --insert doc/datasheet.rst --marker dc_levels \
+	  --intro "From the operating point of the ac bench in signoff run signoff/cowbalo.toml (make check), extracted core, written by make datasheet. Voltages in V, currents in uA (iref_ua) and mA (supply_ma)."
+	python3 benches/tables.py runs --runs build/signoff/cowbalo --rows model --figures $(MODEL_FIGURES) \
+	  --corners $(CORNERS) --insert doc/datasheet.rst --marker model \
+	  --intro "From the model bench in signoff run signoff/cowbalo.toml (make check), written by make datasheet. The model is fitted at each corner to the extracted core. Its gain at 1 GHz is compared with a transient of the extracted transistors from power-up (row model). The band gain and imbalance are taken at 0.4, 1 and 2.5 GHz, the noise figure at 1 GHz, and the IIP3 from the model's own two tones at -25 dBm. fit_iip3_dbm is the transistors' short two-tone that sets the model's cubic, and fit_im3_drift_db how far its IM3 moved between its last two windows. The model has no phase balance, power or loop of its own."
+	python3 benches/tables.py signoff --values $(BENCHES:%=build/schematic.%.csv) --corners $(CORNERS) \
+	  --insert doc/datasheet.rst --marker schematic --view schematic \
+	  --intro "Schematic, from signoff sim signoff/cowbalo.toml BENCH --schematic for every bench, written by make datasheet."
+	python3 benches/tables.py signoff --values build/signoff/cowbalo/spec/values.csv --corners $(CORNERS) \
+	  --insert doc/datasheet.rst --marker extracted --view "extracted core" \
+	  --intro "Extracted core with the mixer's schematic, from signoff run signoff/cowbalo.toml (make check), written by make datasheet."
+	python3 benches/tables.py report --report build/signoff/cowbalo_lna/report.json --figures cowbalo_lna.area_um2 \
+	  --insert doc/datasheet.rst --marker layout \
+	  --intro "Area in um2 from the LVS of signoff run signoff/cowbalo_lna.toml (make check), written by make datasheet."
 
 # OWN TESTS
 # Listed misses are expected failures in the tests and are printed here.

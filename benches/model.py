@@ -134,6 +134,9 @@ def fitted_params(folder):
     params["pin_conductance_s"], params["pin_capacitance_f"] = fit.fit_pin(frequency, admittance)
     params["gain_p"], params["pole_p_hz"] = fit.fit_pole(frequency, outp)
     params["gain_n"], params["zero_n_hz"], params["pole_n_hz"] = fit.fit_pole_zero(frequency, outn)
+    fitted_p, fitted_n = fit.path_responses(params, frequency, excess=False)
+    params["delay_p_hz"] = fit.fit_all_pass(frequency, outp, fitted_p)
+    params["delay_n_hz"] = fit.fit_all_pass(frequency, outn, fitted_n)
     params["noise_v_rthz"], params["noise_zero_hz"] = fit.fit_noise(
         noise["frequency"], noise["inoise_spectrum"])
 
@@ -151,22 +154,32 @@ def transistor_gain(folder):
     return powerup.measure_gain(record, TONE_HZ, GAIN_CYCLES, idle_to)
 
 
-def output_ratio_db(record, tone_hz, cycles):
-    """20 log10 of |outp| over |outn| at the tone, over the last whole cycles."""
+def output_tones(record, tone_hz, cycles):
+    """Amplitudes of outp, outn and outp - outn at the tone, over the last whole cycles."""
     columns = drive.read(record)
     times = columns["time"]
     step = 1.0 / (tone_hz * POINTS_PER_CYCLE)
     start = times[-1] - cycles / tone_hz
     if start < times[0] - 1e-3 * step:
         raise MeasurementError(f"{record} is shorter than {cycles} cycles of {tone_hz / 1e9:g} GHz")
+    columns["difference"] = [p - n for p, n in zip(columns["v(outp)"], columns["v(outn)"])]
     levels = []
-    for name in ("v(outp)", "v(outn)"):
+    for name in ("v(outp)", "v(outn)", "difference"):
         samples = resample(times, columns[name], start, step, cycles * POINTS_PER_CYCLE)
         amplitude = bin_amplitude(samples, cycles)
         if not amplitude > 0:
             raise MeasurementError(f"{name} of {record} has no tone at {tone_hz / 1e9:g} GHz")
         levels.append(amplitude)
-    return 20 * math.log10(levels[0] / levels[1])
+    return levels
+
+
+def output_balance(record, tone_hz, cycles):
+    """20 log10 |outp / outn|, and how far their phase difference is from 180 degrees,
+    from the three amplitudes by the law of cosines."""
+    outp, outn, difference = output_tones(record, tone_hz, cycles)
+    cosine = (outp ** 2 + outn ** 2 - difference ** 2) / (2 * outp * outn)
+    angle = math.degrees(math.acos(max(-1.0, min(1.0, cosine))))
+    return 20 * math.log10(outp / outn), 180.0 - angle
 
 
 def model_run(binary, params_path, record, tones, stop, start, deadline):
@@ -177,17 +190,20 @@ def model_run(binary, params_path, record, tones, stop, start, deadline):
 def model_figures(folder, params_path, deadline):
     binary = drive.build(folder / "model_build")
     figures = {}
-    band_gain, imbalance = [], []
+    band_gain, imbalance, phase_error = [], [], []
     for tone_hz in BAND_TONES_HZ:
         record = model_run(binary, params_path, folder / f"model_tone_{tone_hz / 1e9:g}ghz.txt",
                            [(tone_hz, emf_volts(TONE_DBM))],
                            MODEL_SETTLE_S + GAIN_CYCLES / tone_hz, MODEL_SETTLE_S, deadline)
         band_gain.append(drive.gain_db(record, tone_hz, GAIN_CYCLES))
-        imbalance.append(abs(output_ratio_db(record, tone_hz, GAIN_CYCLES)))
+        ratio_db, phase_deg = output_balance(record, tone_hz, GAIN_CYCLES)
+        imbalance.append(abs(ratio_db))
+        phase_error.append(phase_deg)
         if tone_hz == TONE_HZ:
             figures["model_gain_db"] = band_gain[-1]
     figures["model_band_gain_db"] = min(band_gain)
     figures["model_imbalance_db"] = max(imbalance)
+    figures["model_phase_error_deg"] = max(phase_error)
 
     emf = emf_volts(MODEL_TWOTONE_DBM)
     span = 2 * MODEL_TWOTONE_PERIODS * twotone_iip3.COMMON_PERIOD
@@ -266,6 +282,7 @@ def measure(options):
         ("transistor_gain_db", gain_transistors),
         ("model_band_gain_db", model["model_band_gain_db"]),
         ("model_imbalance_db", model["model_imbalance_db"]),
+        ("model_phase_error_deg", model["model_phase_error_deg"]),
         ("model_nf_db", fit.noise_figure_db(density, SOURCE_OHM)),
         ("model_iip3_dbm", model["model_iip3_dbm"]),
         ("fit_iip3_dbm", fit_figures["iip3_fit_dbm"]),

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import json
 import math
 import re
 import statistics
@@ -166,6 +167,28 @@ def run_values(base, rows, corners):
     return found
 
 
+# FIGURES OF A REPORT
+
+def report_table(path, names):
+    """Named figures of a report.json that signoff writes, one line each."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            figures = json.load(handle).get("figures")
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError, AttributeError) as error:
+        raise TableError(f"cannot read the figures of {path}: {error}")
+    if not isinstance(figures, dict):
+        raise TableError(f"{path} holds no figures")
+    if not names:
+        raise TableError("a report table needs --figures")
+    lines = []
+    for name in names:
+        value = figures.get(name)
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise TableError(f"{path} gives no number for {name}")
+        lines.append([name, f"{value:.6g}"])
+    return grid(["Figure", "Value"], lines)
+
+
 # TABLES
 
 def markdown(header, lines):
@@ -243,14 +266,16 @@ def mismatch_table(values, names, corners):
 
 def main():
     parser = argparse.ArgumentParser(description="tables of the project's runs")
-    parser.add_argument("kind", choices=("signoff", "runs", "mismatch"),
+    parser.add_argument("kind", choices=("signoff", "runs", "mismatch", "report"),
                         help="worst per corner from values.csv, figures of signoff sim run folders, "
-                             "or the spread of mismatch samples")
+                             "the spread of mismatch samples, or figures of a report.json")
+    parser.add_argument("--report", help="report.json of a signoff run")
     parser.add_argument("--values", nargs="+", default=[], help="values.csv files")
     parser.add_argument("--runs", help="run folders of signoff sim, with {bench} for the bench's name")
     parser.add_argument("--limits", default="signoff/cowbalo.limits.toml")
-    parser.add_argument("--corners", required=True, help="corners in table order, comma separated")
+    parser.add_argument("--corners", default="", help="corners in table order, comma separated")
     parser.add_argument("--rows", help="rows of a mismatch or runs table, comma separated")
+    parser.add_argument("--no-rows", action="store_true", help="a runs table of the figures alone")
     parser.add_argument("--figures", default="", help="more figures of the runs, BENCH.NAME, comma separated")
     parser.add_argument("--out", help="file to write the table into")
     parser.add_argument("--title", default="")
@@ -262,16 +287,24 @@ def main():
     parser.add_argument("--view", help="view of every row, in place of the netlist column of the values "
                                        "(signoff labels a bench that holds any schematic cell as schematic)")
     arguments = parser.parse_args()
-    corners = arguments.corners.split(",")
+    corners = list(filter(None, arguments.corners.split(",")))
     if not arguments.insert and not (arguments.out and arguments.title):
         parser.error("give --out and --title, or --insert")
     try:
         rows = read_limits(arguments.limits)
         values = [value for path in arguments.values for value in read_values(path)]
-        if arguments.kind == "runs":
+        if arguments.kind == "report":
+            if not arguments.report:
+                raise TableError("a report table needs --report")
+            table = report_table(arguments.report, list(filter(None, arguments.figures.split(","))))
+        elif not corners:
+            raise TableError(f"a {arguments.kind} table needs --corners")
+        elif arguments.kind == "runs":
             if not arguments.runs:
                 raise TableError("a table of runs needs --runs")
-            if arguments.rows:
+            if arguments.no_rows:
+                rows = {}
+            elif arguments.rows:
                 chosen = arguments.rows.split(",")
                 unknown = [name for name in chosen if name not in rows]
                 if unknown:

@@ -549,3 +549,45 @@ imbalance row is met with 0.73 dB at worst of ten samples (ss_cold) and
 - Not mended: the drawn values are kept, with their phase error under
   2.4 degrees. Restoring both would take less wiring on csd, whose M4 drain
   straps and track dominate it, and outn wiring that matches outp's.
+
+Model fit: the CS path gave no zero on a linear grid
+----------------------------------------------------
+
+The model bench first fitted the CS path with a pole and a zero from the
+magnitude of ``v(outn)/v(pad)`` on the ac bench's linear grid of 85 points
+over 0.4 to 2.5 GHz. At tt on the extracted core the least-squares zero term
+came out negative (A^2/fz^2 = -0.0063 per GHz^2), which no real zero gives
+(plain run of the model bench's decks, outside signoff). A logarithmic grid
+of the same sweep had given a zero near 15 GHz, so the zero is not resolved
+inside the band.
+
+- Cause: over the band the CS path falls exactly like one pole, and the fit
+  traded its zero against its pole.
+- Fix: a zero term at or below zero means no zero inside the band, and the
+  path is fitted with its pole alone, the zero being put at 10 THz, where it
+  does nothing. The gain at 1 GHz of the fitted model then agreed with the
+  transistors' AC within 0.01 dB at tt.
+
+Model fit: the short two-tone had not settled
+---------------------------------------------
+
+The model's cubic is fitted from a short two-tone on the transistors,
+started from the operating point. With the twotone bench's settling check
+(IM3 of the last two windows within 0.3 dB) the bench stopped at most
+corners (run ``signoff sim signoff/cowbalo.toml model --samples 0``,
+extracted core, and plain runs of its two-tone deck):
+
+- at -30 dBm per tone and 50 ns, IM3 moved by 0.35 to 0.86 dB with the
+  planted long filter resistor, and by 0.19 dB at tt without it;
+- at -35 dBm and 80 ns, by 0.26 to 0.64 dB, where the IM3 products lie 60 dB
+  under the tones and the simulator's own error shows;
+- at -25 dBm and 100 ns, by 0.14 to 0.49 dB without the fault.
+
+- Cause: the bias nodes move under the tones for about 250 ns, as the
+  twotone bench found, and a record short enough for the model bench cannot
+  wait for them.
+- Fix: the fit takes -25 dBm per tone (the IIP3 row's level, well below M1's
+  cut-off), 100 ns and windows of four common periods, and allows 1 dB of
+  IM3 change between its windows, which moves the fitted IIP3 by at most
+  0.5 dB. The change is printed as ``fit_im3_drift_db``. The IIP3 row keeps
+  its own 300 ns record and the 0.3 dB check.

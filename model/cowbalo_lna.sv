@@ -97,6 +97,8 @@ module cowbalo_lna #(
   real gain_n;
   real pole_n_hz;
   real zero_n_hz;
+  real delay_p_hz;
+  real delay_n_hz;
   real noise_v_rthz;
   real noise_zero_hz;
   real a3_per_v2;
@@ -116,6 +118,12 @@ module cowbalo_lna #(
   real decay[3];
   real now[3];
   real last[3];
+
+  // The all-pass sections are bilinear, y[k] = c x[k] + x[k-1] - c y[k-1], so
+  // that their gain stays exactly one. Their phase is short by about
+  // (pi f T)^2 / 3 of itself, 0.01 degrees at 1 GHz.
+  real spread_p;  // c = (wa - 2/T) / (wa + 2/T) of outp
+  real spread_n;
 
   real pin_source_ohm;  // the source resistance that the PIN section was made for
   real pin_divider;     // 1 / (1 + R_s G_in)
@@ -138,6 +146,10 @@ module cowbalo_lna #(
   real u;
   real u_last;
   real outn_pole;
+  real outp_minimum;   // the outputs ahead of their all-pass sections
+  real outn_minimum;
+  real outp_minimum_last;
+  real outn_minimum_last;
   real v_pin;
   real v_outp;
   real v_outn;
@@ -155,6 +167,11 @@ module cowbalo_lna #(
 
   function automatic real lagged(section_t section, real output_last, real input_now, real input_last);
     return decay[section] * output_last + now[section] * input_now + last[section] * input_last;
+  endfunction
+
+  function automatic real all_pass(real corner_hz);
+    real wa = 2.0 * PI * corner_hz;
+    return (wa - 2.0 / STEP_S) / (wa + 2.0 / STEP_S);
   endfunction
 
   // PIN
@@ -221,12 +238,19 @@ module cowbalo_lna #(
     u = third_order(v_pin);
 
     // outp = gain_p u / (1 + s/wp)
-    v_outp = lagged(OUTP, v_outp, gain_p * u, gain_p * u_last);
+    outp_minimum = lagged(OUTP, outp_minimum, gain_p * u, gain_p * u_last);
 
     // outn = -gain_n u (1 + s/wz) / (1 + s/wp) = -gain_n u (wp/wz + (1 - wp/wz) / (1 + s/wp))
     outn_pole = lagged(OUTN, outn_pole, u, u_last);
-    v_outn = -gain_n * (zero_share * u + (1.0 - zero_share) * outn_pole);
+    outn_minimum = -gain_n * (zero_share * u + (1.0 - zero_share) * outn_pole);
     u_last = u;
+
+    // Each path then lags by the phase of its poles above the band, through
+    // (1 - s/wa) / (1 + s/wa), which keeps its gain and lags it by 2 atan(f / fa).
+    v_outp = spread_p * outp_minimum + outp_minimum_last - spread_p * v_outp;
+    v_outn = spread_n * outn_minimum + outn_minimum_last - spread_n * v_outn;
+    outp_minimum_last = outp_minimum;
+    outn_minimum_last = outn_minimum;
   endfunction
 
   // PARAMETER FILE
@@ -234,7 +258,8 @@ module cowbalo_lna #(
   function automatic bit known_key(string name);
     case (name)
       "pin_conductance_s", "pin_capacitance_f", "gain_p", "pole_p_hz", "gain_n",
-      "pole_n_hz", "zero_n_hz", "noise_v_rthz", "noise_zero_hz", "a3_per_v2": return 1;
+      "pole_n_hz", "zero_n_hz", "delay_p_hz", "delay_n_hz", "noise_v_rthz", "noise_zero_hz",
+      "a3_per_v2": return 1;
       default: return 0;
     endcase
   endfunction
@@ -255,7 +280,8 @@ module cowbalo_lna #(
     int cut;
     real values[string];
     string keys[$] = '{"pin_conductance_s", "pin_capacitance_f", "gain_p", "pole_p_hz", "gain_n",
-                       "pole_n_hz", "zero_n_hz", "noise_v_rthz", "noise_zero_hz", "a3_per_v2"};
+                       "pole_n_hz", "zero_n_hz", "delay_p_hz", "delay_n_hz", "noise_v_rthz",
+                       "noise_zero_hz", "a3_per_v2"};
 
     if (!$value$plusargs("params=%s", path))
       $fatal(1, "cowbalo_lna: no parameter file, give +params=FILE");
@@ -297,6 +323,8 @@ module cowbalo_lna #(
     gain_n = values["gain_n"];
     pole_n_hz = values["pole_n_hz"];
     zero_n_hz = values["zero_n_hz"];
+    delay_p_hz = values["delay_p_hz"];
+    delay_n_hz = values["delay_n_hz"];
     noise_v_rthz = values["noise_v_rthz"];
     noise_zero_hz = values["noise_zero_hz"];
     a3_per_v2 = values["a3_per_v2"];
@@ -308,6 +336,8 @@ module cowbalo_lna #(
     check_range("gain_n", gain_n, 0);
     check_range("pole_n_hz", pole_n_hz, 0);
     check_range("zero_n_hz", zero_n_hz, 0);
+    check_range("delay_p_hz", delay_p_hz, 0);
+    check_range("delay_n_hz", delay_n_hz, 0);
     check_range("noise_v_rthz", noise_v_rthz, 1);
     check_range("noise_zero_hz", noise_zero_hz, 0);
     if (a3_per_v2 > 0.0)
@@ -341,6 +371,8 @@ module cowbalo_lna #(
 
     make_lag(OUTP, pole_p_hz);
     make_lag(OUTN, pole_n_hz);
+    spread_p = all_pass(delay_p_hz);
+    spread_n = all_pass(delay_n_hz);
     zero_share = pole_n_hz / zero_n_hz;
     if (a3_per_v2 < 0.0) v_limit = $sqrt(-1.0 / (3.0 * a3_per_v2));
     noise_sigma = noise_v_rthz / $sqrt(2.0 * STEP_S);

@@ -7,10 +7,12 @@ BAND_HZ = (0.4e9, 2.5e9)
 BOLTZMANN = 1.380649e-23
 
 KEYS = ("pin_conductance_s", "pin_capacitance_f", "gain_p", "pole_p_hz", "gain_n",
-        "pole_n_hz", "zero_n_hz", "noise_v_rthz", "noise_zero_hz", "a3_per_v2")
+        "pole_n_hz", "zero_n_hz", "delay_p_hz", "delay_n_hz", "noise_v_rthz", "noise_zero_hz",
+        "a3_per_v2")
 
-# Where the noise density does not rise over the band, or the CS path shows no
-# zero inside it, the zero is put this far above the band, where it does nothing.
+# Where the noise density does not rise over the band, the CS path shows no zero
+# inside it, or a path has no phase lag beyond its pole, the zero or all-pass is
+# put this far above the band, where it does nothing.
 FAR_ZERO_HZ = 1e13
 
 
@@ -110,6 +112,17 @@ def fit_pole_zero(frequency, response):
             1e9 / math.sqrt(pole_term))
 
 
+def fit_all_pass(frequency, response, fitted):
+    """Corner fa of (1 - s/wa) / (1 + s/wa) for the phase that the path lags beyond
+    its fitted pole and zero: tan(lag / 2) = f / fa, by least squares through zero."""
+    chosen = in_band(frequency)
+    lag = -numpy.angle(response[chosen] / fitted[chosen])
+    slope = numpy.sum(frequency[chosen] * numpy.tan(lag / 2)) / numpy.sum(frequency[chosen] ** 2)
+    if slope <= 1 / FAR_ZERO_HZ:
+        return FAR_ZERO_HZ
+    return 1 / slope
+
+
 def fit_noise(frequency, density):
     """Source-referred density e^2 = e0^2 (1 + (f/fz)^2) over the band."""
     chosen = in_band(frequency)
@@ -133,10 +146,14 @@ def pin_response(params, frequency, source_ohm=50.0):
     return 1 / (1 + source_ohm * admittance)
 
 
-def path_responses(params, frequency):
+def path_responses(params, frequency, excess=True):
+    """outp and outn over the pin, with or without the all-pass of each path."""
     s = 1j * frequency
     outp = params["gain_p"] / (1 + s / params["pole_p_hz"])
     outn = -params["gain_n"] * (1 + s / params["zero_n_hz"]) / (1 + s / params["pole_n_hz"])
+    if excess:
+        outp *= (1 - s / params["delay_p_hz"]) / (1 + s / params["delay_p_hz"])
+        outn *= (1 - s / params["delay_n_hz"]) / (1 + s / params["delay_n_hz"])
     return outp, outn
 
 

@@ -1,3 +1,4 @@
+import cmath
 import math
 import os
 import subprocess
@@ -57,6 +58,24 @@ class SmallSignal(unittest.TestCase):
         with self.assertRaises(fit.FitError):
             fit.fit_pole(frequency, 2.0 * (1 + 1j * frequency / 2e9))
 
+    def test_all_pass_recovered(self):
+        frequency = band()
+        fitted = 3.2 / (1 + 1j * frequency / 2.1e9)
+        lagging = fitted * (1 - 1j * frequency / 8e9) / (1 + 1j * frequency / 8e9)
+        self.assertAlmostEqual(fit.fit_all_pass(frequency, lagging, fitted) / 8e9, 1.0, places=6)
+        # a path that leads its fit has no all-pass
+        leading = fitted * (1 + 1j * frequency / 8e9) / (1 - 1j * frequency / 8e9)
+        self.assertEqual(fit.fit_all_pass(frequency, leading, fitted), fit.FAR_ZERO_HZ)
+
+    def test_all_pass_in_the_responses(self):
+        params = dict(Cubic.PARAMS, delay_p_hz=8e9, delay_n_hz=fit.FAR_ZERO_HZ)
+        outp, outn = fit.path_responses(params, 1e9)
+        plain_p, plain_n = fit.path_responses(params, 1e9, excess=False)
+        self.assertAlmostEqual(abs(outp), abs(plain_p), places=12)
+        self.assertAlmostEqual(math.degrees(cmath.phase(outp / plain_p)),
+                               -2 * math.degrees(math.atan(1 / 8)), places=9)
+        self.assertAlmostEqual(cmath.phase(outn / plain_n), 0.0, places=3)
+
     def test_pin_admittance(self):
         frequency = band()
         admittance = 0.02 + 2j * math.pi * frequency * 450e-15
@@ -93,7 +112,8 @@ class Noise(unittest.TestCase):
 
 class Cubic(unittest.TestCase):
     PARAMS = {"pin_conductance_s": 0.02, "pin_capacitance_f": 300e-15, "gain_p": 3.4,
-              "pole_p_hz": 3e9, "gain_n": 3.3, "pole_n_hz": 3.8e9, "zero_n_hz": 9e9}
+              "pole_p_hz": 3e9, "gain_n": 3.3, "pole_n_hz": 3.8e9, "zero_n_hz": 9e9,
+              "delay_p_hz": 12e9, "delay_n_hz": 7e9}
 
     def levels(self, a3, tones, emf):
         """IM3 in dBc on each side for u = v + a3 v^3 at the pin."""
@@ -161,7 +181,7 @@ class Files(unittest.TestCase):
                 fit.write_params(path, params)
 
 
-class OutputRatio(unittest.TestCase):
+class OutputBalance(unittest.TestCase):
 
     @classmethod
     def setUpClass(cls):
@@ -169,42 +189,51 @@ class OutputRatio(unittest.TestCase):
         import model
         cls.bench = model
 
-    def record(self, folder, outp, outn, tone_hz=1e9, cycles=50, columns=None):
+    def record(self, folder, outp, outn, shift_deg=180.0, tone_hz=1e9, cycles=50, columns=None):
         columns = columns or ["time", "v(pin)", "v(outp)", "v(outn)"]
         step = 1 / (tone_hz * 64)
         rows = []
         for k in range(cycles * 64 + 1):
             t = k * step
-            wave = math.cos(2 * math.pi * tone_hz * t + 0.3)
-            rows.append([t, 0.01 * wave, outp * wave, outn * wave][:len(columns)])
+            angle = 2 * math.pi * tone_hz * t + 0.3
+            values = [t, 0.01 * math.cos(angle), outp * math.cos(angle),
+                      outn * math.cos(angle - math.radians(shift_deg))]
+            rows.append(values[:len(columns)])
         return write_table(folder, "record.txt", columns, rows)
 
     def test_known_ratio_in_both_orders(self):
         with tempfile.TemporaryDirectory() as folder:
-            path = self.record(folder, 0.3, -0.2)
-            self.assertAlmostEqual(self.bench.output_ratio_db(path, 1e9, 40),
-                                   20 * math.log10(1.5), places=4)
-            path = self.record(folder, -0.2, 0.3)
-            self.assertAlmostEqual(self.bench.output_ratio_db(path, 1e9, 40),
-                                   -20 * math.log10(1.5), places=4)
+            ratio, error = self.bench.output_balance(self.record(folder, 0.3, 0.2), 1e9, 40)
+            self.assertAlmostEqual(ratio, 20 * math.log10(1.5), places=4)
+            self.assertAlmostEqual(error, 0.0, delta=0.01)
+            ratio, _ = self.bench.output_balance(self.record(folder, 0.2, 0.3), 1e9, 40)
+            self.assertAlmostEqual(ratio, -20 * math.log10(1.5), places=4)
+
+    def test_known_phase_error_either_side(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for shift in (174.0, 186.0):
+                _, error = self.bench.output_balance(self.record(folder, 0.3, 0.2, shift), 1e9, 40)
+                self.assertAlmostEqual(error, 6.0, delta=0.01)
+            _, error = self.bench.output_balance(self.record(folder, 0.3, 0.2, 90.0), 1e9, 40)
+            self.assertAlmostEqual(error, 90.0, delta=0.01)
 
     def test_short_record_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            path = self.record(folder, 0.3, -0.2, cycles=20)
+            path = self.record(folder, 0.3, 0.2, cycles=20)
             with self.assertRaises(self.bench.MeasurementError):
-                self.bench.output_ratio_db(path, 1e9, 40)
+                self.bench.output_balance(path, 1e9, 40)
 
     def test_missing_column_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            path = self.record(folder, 0.3, -0.2, columns=["time", "v(pin)", "v(outp)"])
+            path = self.record(folder, 0.3, 0.2, columns=["time", "v(pin)", "v(outp)"])
             with self.assertRaises(self.bench.MeasurementError):
-                self.bench.output_ratio_db(path, 1e9, 40)
+                self.bench.output_balance(path, 1e9, 40)
 
     def test_silent_output_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             path = self.record(folder, 0.3, 0.0)
             with self.assertRaises(self.bench.MeasurementError):
-                self.bench.output_ratio_db(path, 1e9, 40)
+                self.bench.output_balance(path, 1e9, 40)
 
 
 class Bench(unittest.TestCase):

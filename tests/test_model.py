@@ -70,13 +70,18 @@ def pin_response(params, hz, source_ohm=SOURCE_OHM):
                   + 2j * math.pi * hz * source_ohm * params["pin_capacitance_f"])
 
 
+def all_pass(hz, corner_hz):
+    return (1.0 - 1j * hz / corner_hz) / (1.0 + 1j * hz / corner_hz)
+
+
 def outp_response(params, hz):
-    return params["gain_p"] / (1.0 + 1j * hz / params["pole_p_hz"])
+    return (params["gain_p"] / (1.0 + 1j * hz / params["pole_p_hz"])
+            * all_pass(hz, params["delay_p_hz"]))
 
 
 def outn_response(params, hz):
     return (-params["gain_n"] * (1.0 + 1j * hz / params["zero_n_hz"])
-            / (1.0 + 1j * hz / params["pole_n_hz"]))
+            / (1.0 + 1j * hz / params["pole_n_hz"]) * all_pass(hz, params["delay_n_hz"]))
 
 
 def db(ratio):
@@ -155,7 +160,7 @@ class KnownAnswerTest(unittest.TestCase):
     def test_outn_inverts(self):
         pin = last_samples(self.records[0.4e9], "v(pin)")
         outn = last_samples(self.records[0.4e9], "v(outn)")
-        self.assertGreater(phase_deg(outn, pin, 0.4e9), 170.0)
+        self.assertGreater(phase_deg(outn, pin, 0.4e9), 150.0)
 
     def test_pole(self):
         hz = self.params["pole_p_hz"]

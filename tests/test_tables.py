@@ -154,6 +154,12 @@ class TablesTest(unittest.TestCase):
         self.assertFails("no row nothing", "runs", "--runs", str(CASE / "runs.{bench}"),
                          "--rows", "gain,nothing")
 
+    def test_runs_of_figures_alone(self):
+        rows = self.table("runs", "--runs", str(CASE / "runs.{bench}"), "--no-rows",
+                          "--figures", "ac.dc_margin_mv")
+        self.assertEqual(rows, {"Row": ["Limit", "hot", "cold", "Status"],
+                                "ac.dc_margin_mv": ["printed", "85.00", "-12.50", "printed"]})
+
     def test_view_given(self):
         rows = self.table("signoff", "--values", str(CASE / "values.csv"), "--view", "extracted core")
         self.assertEqual(rows["gain"][1], "extracted core")
@@ -163,6 +169,33 @@ class TablesTest(unittest.TestCase):
         page = self.folder / "page.md"
         page.write_text("# Page\n<!-- begin results -->\n")
         self.assertFails("must hold", "signoff", "--values", str(CASE / "values.csv"), "--insert", str(page))
+
+    # FIGURES OF A REPORT
+    def report(self, text):
+        path = self.folder / "report.json"
+        path.write_text(text)
+        return str(path)
+
+    def test_report_figures(self):
+        path = self.report('{"verdict": "PASS", "figures": {"core.area_um2": 83182.9557, "core.wiring_fF": 512.25}}')
+        rows = self.table("report", "--report", path, "--figures", "core.wiring_fF,core.area_um2",
+                          corners="")
+        self.assertEqual(rows, {"Figure": ["Value"], "core.wiring_fF": ["512.25"],
+                                "core.area_um2": ["83183"]})
+
+    def test_report_missing_figure_fails(self):
+        path = self.report('{"figures": {"core.area_um2": 83182.9557}}')
+        self.assertFails("no number for core.wiring_fF", "report", "--report", path,
+                         "--figures", "core.wiring_fF", corners="")
+
+    def test_report_garbled_fails(self):
+        self.assertFails("cannot read", "report", "--report", self.report('{"figures": {"core'),
+                         "--figures", "core.area_um2", corners="")
+        self.assertFails("no number", "report", "--report",
+                         self.report('{"figures": {"core.area_um2": "large"}}'),
+                         "--figures", "core.area_um2", corners="")
+        self.assertFails("cannot read", "report", "--report", str(self.folder / "absent.json"),
+                         "--figures", "core.area_um2", corners="")
 
     # BROKEN INPUT
     def test_missing_values_fail(self):

@@ -21,8 +21,10 @@ that keeps gm1 R_CG' at M1's inversion level (doc/bias_shaped_mirror.rst).
 No block is self-biased.
 
 The amplifier core (cg_stage, cs_stage and bias_gen) is drawn in Magic and
-judged on its extracted netlist. The mixer stays a schematic. The real-number
-model and the datasheet are not built yet (see signoff/pending).
+judged on its extracted netlist. The mixer stays a schematic. A real-number
+SystemVerilog model of the core, run in Verilator, is fitted to the extracted
+transistors at each corner and carries the records that are too long for CI.
+The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -87,8 +89,8 @@ Magic's. The design notes give the reasons.
 
 ## Results
 
-Every binding row is met at the five locked corners on the extracted core,
-but for the model row, which has no model yet. The corners are tt (1.2 V,
+Every binding row is met at the five locked corners on the extracted core.
+The corners are tt (1.2 V,
 27 C), ss_hot (1.08 V, 85 C, passives wcs), ss_cold (1.08 V, -40 C, passives
 wcs), ff_cold (1.32 V, -40 C, passives bcs) and ss_hot_bcs (1.08 V, 85 C,
 passives bcs). Imbalance and phase include ten fixed-seed mismatch samples at
@@ -155,6 +157,7 @@ on each output and mixer_quad with its LO held at one phase.
 | twotone | transient, two -25 dBm tones at 0.8 and 1.0 GHz, the last 50 ns of 300 ns | iip3_dbm, im3_drift_db, least Vds - Vdsat of M2 and M4 |
 | func | transient from zero supply and reference, 1 GHz tone at -40 dBm from 1.2 us | gain_db, power_mw, settle_us |
 | loop | command, Tian's method at the M1 gate, pin open and 50 ohm | pm_deg |
+| model | command: AC, .noise and a short two-tone of the core, the model's fit, the Verilator model at 1 GHz against a transistor transient from power-up | gain_error_db, the model's own figures |
 | core ac | the ac sweep on the drawn core alone, the mixer's netlist included by the deck | gain_db (signoff/cowbalo_lna.toml) |
 
 - `dc_margin_mv` is the least Vds - Vdsat at the operating point over the
@@ -172,6 +175,13 @@ on each output and mixer_quad with its LO held at one phase.
 - The loop command splits every finger line of the device on the net cgg and
   fails unless they form one device, and unless the loop gain is below unity
   at both ends of the sweep.
+- The model command fits the model's parameters to the transistors at its
+  corner (`model/fit.py`), writes them to `cowbalo_lna.params` in its run
+  folder, builds the model and its testbench with Verilator, and compares the
+  model's gain at 1 GHz, from a -40 dBm tone behind 50 ohm, with the func
+  deck's transient of the transistors from power-up. It shares no result with
+  the other benches and exits non-zero when a run or the build fails.
+  `doc/model.rst` describes the model and its fit.
 - On the extracted netlist the noise shares all fall under cowbalo_lna, since
   the devices lose their block names. The split by block is read on the
   schematic (`--schematic`).
@@ -179,14 +189,24 @@ on each output and mixer_quad with its LO held at one phase.
 The project's own measurement code has its own tests in `tests/`: the ac deck
 against a stand-in with a DC block and a pole at the band edge, the DC
 margin, the IIP3 DFT with its settling check, the noise shares, the power-up
-measurement, the loop command, the table script and the finger merge, each
-with known answers, worst cases in both orders and broken inputs. One case is
+measurement, the loop command, the table script, the finger merge, the model
+against its own equations from a parameter file with a known answer, the
+model's fit, the long records and the plot generator, each with known
+answers, worst cases in both orders and broken inputs. One case is
 a listed miss (`tests/misses.txt`). Design failures met so far are in
 `doc/design_notes.rst`, and the review of the plan in
 `doc/design_review.rst`.
 
-The layout has one planted fault (`tests/faults/rc_strap.patch`, a Metal3
-strap across R_c), which the LVS of signoff/cowbalo_lna.toml must catch.
+Three faults are planted, each a patch applied to a copy by signoff:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tests/faults/rc_left_out.patch` | R_c left out of cs_stage, outn taken from csd, in the schematic and the layout script alike | spec:phase of signoff/cowbalo.toml |
+| `tests/faults/filter_long.patch` | the vb_tail filter resistor Rft drawn ten times longer, in the schematic and the layout script alike, so the tail bias has not settled when the tone arrives | spec:model of signoff/cowbalo.toml |
+| `tests/faults/rc_strap.patch` | a Metal3 strap across the drawn R_c | lvs of signoff/cowbalo_lna.toml |
+
+The two circuit faults rebuild the netlists, the layout and its extraction,
+which still match, so that only the named row can catch them.
 
 ## Running it
 
@@ -194,7 +214,9 @@ The project needs `signoff`, the sign-off tool installed on this machine
 (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that all that failed is listed in
 signoff/pending. It also needs ngspice with OSDI, xschem, Magic, KLayout's
-Python module and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`).
+Python module, Verilator, NumPy, matplotlib (installed by `.ci/run` from
+PyPI where missing) and the IHP SG13G2 kit under `PDK_ROOT` (default
+`/opt/pdk`).
 
 The lock check compares signoff/*.limits.toml with the locked copies in
 `../shared/lock`. In a clone with nothing beside it the check has no locked
@@ -207,7 +229,9 @@ ones judged.
 | `make check` | the test command: builds everything from source, runs the project's own tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
 | `make layout`, `make extract` | the GDS of the core in build/gds/, and the netlist that the sign-off simulates |
 | `make crossings`, `make mismatch` | runs outside CI, written to doc/crossings.rst and doc/mismatch.rst |
-| `make plots`, `make readme` | the layout picture, and the results tables of this page |
+| `make plots`, `make readme` | the layout picture and the datasheet's curves, and the results tables of this page |
+| `make records` | the model's long records (`make record-iip3`, `record-blocker`, `record-sweeps`), written to doc/records.rst |
+| `make datasheet` | the tables of doc/datasheet.rst, from the last `make check` and the schematic runs of `make readme` |
 
 On this machine (8 cores, with other simulations running beside it), `make`
 took 3 min 50 s and `make check` 5 min 24 s from a clean build folder, and
@@ -223,7 +247,8 @@ two-tone and power-up transients of the extracted core.
 | `cells/` | xschem schematics and symbols of the leaf cells and of cowbalo_lna, the xschemrc, and `netlist.sh`, which `make` uses to write their netlists into `build/netlists/` |
 | `design/` | the hand-written assembly `cowbalo_lna.sp` |
 | `layout/` | the Magic script of the core, the EXTBlock and finger-merge steps, the extraction configuration and the plot script |
-| `benches/` | the harness, the decks, the loop command, the measurement and table scripts, and the crossings configuration |
+| `benches/` | the harness, the decks, the loop and model commands, the measurement and table scripts, and the configurations of the crossings and the datasheet's curves |
+| `model/` | the real-number model `cowbalo_lna.sv`, its testbench, the driver, the fit and the long records |
 | `signoff/` | the configurations, the locked limits (copies) and the pending list |
-| `tests/` | tests of the measurement scripts, their cases, the planted fault and `misses.txt` (listed misses) |
-| `doc/` | the design review, the design notes, the bias note, the crossings and mismatch tables, and the layout picture |
+| `tests/` | tests of the measurement scripts and the model, their cases, the planted faults and `misses.txt` (listed misses) |
+| `doc/` | the datasheet, the design review, the design notes, the bias and model notes, the crossings, mismatch and records tables, the plot generator and the pictures |
