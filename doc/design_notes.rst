@@ -591,3 +591,22 @@ extracted core, and plain runs of its two-tone deck):
   IM3 change between its windows, which moves the fitted IIP3 by at most
   0.5 dB. The change is printed as ``fit_im3_drift_db``. The IIP3 row keeps
   its own 300 ns record and the 0.3 dB check.
+
+Model phase balance off by up to 14.6 degrees
+---------------------------------------------
+
+With one pole per path (and the CS path's zero), the model's outputs met the
+transistors' gain at 1 GHz within 0.007 dB at every corner, but their phase
+difference lay 4.1 to 14.6 degrees from 180 degrees over the band (ff_cold
+worst), where the transistors stay within 2.8 degrees even with mismatch (the
+phase row of the sign-off run). The model figures were computed from the
+fitted equations of the parameter files of ``signoff sim signoff/cowbalo.toml
+model --samples 0`` (extracted core).
+
+- Cause: each path lags by the phase of its poles above the band, 5.7
+  degrees at 1 GHz on outp and 9 degrees on outn at tt, which a pole fitted
+  to the magnitude alone leaves out. The two paths lose different amounts.
+- Fix: each path gets an all-pass section whose corner is fitted to the
+  phase left over by its pole and zero. It keeps the fitted magnitudes. The
+  model's own phase error at 0.4, 1 and 2.5 GHz is now 1.3 to 3.2 degrees
+  (``model_phase_error_deg`` of the same bench, rerun).

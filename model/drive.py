@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import math
 import subprocess
 import sys
 import time
@@ -11,6 +10,7 @@ sys.path.insert(0, str(MODEL.parent / "benches"))
 
 import powerup  # noqa: E402
 import waveform  # noqa: E402
+from powerup import positive_integer, positive_number  # noqa: E402
 from waveform import MeasurementError  # noqa: E402
 
 SOURCES = [MODEL / "cowbalo_lna.sv", MODEL / "tb_cowbalo_lna.sv"]
@@ -78,20 +78,6 @@ def gain_db(record, tone_hz, cycles):
 
 
 # COMMAND LINE
-def positive_number(text):
-    value = float(text)
-    if not math.isfinite(value) or value <= 0.0:
-        raise argparse.ArgumentTypeError("must be finite and above zero")
-    return value
-
-
-def positive_integer(text):
-    value = int(text)
-    if value < 1:
-        raise argparse.ArgumentTypeError("must be 1 or more")
-    return value
-
-
 def main():
     parser = argparse.ArgumentParser(description="builds and runs the Cowbalo LNA model")
     commands = parser.add_subparsers(dest="command", required=True)

@@ -20,6 +20,7 @@ sys.path[:0] = [str(MODEL), str(ROOT / "benches")]
 
 import drive                                # noqa: E402
 import fit                                  # noqa: E402
+from powerup import positive_integer, positive_number  # noqa: E402
 from waveform import MeasurementError       # noqa: E402
 
 LIMITS = ROOT / "signoff" / "cowbalo.limits.toml"
@@ -802,20 +803,6 @@ RECORDS = {
     "sweeps": "gain and noise figure against frequency, beside the transistors",
 }
 LIMIT_ROWS = ("gain", "nf", "nf_stretch", "iip3", "iip3_stretch", "model")
-
-
-def positive_integer(text):
-    value = int(text)
-    if value < 1:
-        raise argparse.ArgumentTypeError("must be 1 or more")
-    return value
-
-
-def positive_number(text):
-    value = float(text)
-    if not math.isfinite(value) or value <= 0:
-        raise argparse.ArgumentTypeError("must be finite and above zero")
-    return value
 
 
 def arguments(argv):
