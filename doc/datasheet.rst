@@ -53,6 +53,69 @@ The DC levels at the operating point of the ac bench, with no mismatch, from
 the sign-off run (extracted core):
 
 .. begin dc_levels
+
+From the operating point of the ac bench in signoff run signoff/cowbalo.toml (make check), extracted core, written by make datasheet. Voltages in V, currents in uA (iref_ua) and mA (supply_ma).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_hot_bcs
+     - Status
+   * - ac.dc_rfin_v
+     - printed
+     - 0.34
+     - 0.35
+     - 0.39
+     - 0.33
+     - 0.36
+     - printed
+   * - ac.dc_outp_v
+     - printed
+     - 1.13
+     - 1.01
+     - 1.02
+     - 1.25
+     - 1.01
+     - printed
+   * - ac.dc_outn_v
+     - printed
+     - 0.77
+     - 0.66
+     - 0.72
+     - 0.88
+     - 0.61
+     - printed
+   * - ac.dc_ibias_v
+     - printed
+     - 0.54
+     - 0.60
+     - 0.53
+     - 0.46
+     - 0.62
+     - printed
+   * - ac.iref_ua
+     - printed
+     - 50.00
+     - 54.24
+     - 35.31
+     - 43.15
+     - 66.29
+     - printed
+   * - ac.supply_ma
+     - printed
+     - 5.55
+     - 5.01
+     - 4.23
+     - 6.11
+     - 6.53
+     - printed
+
 .. end dc_levels
 
 Reference current
@@ -81,18 +144,379 @@ Model
 ~~~~~
 
 .. begin model
+
+From the model bench in signoff run signoff/cowbalo.toml (make check), written by make datasheet. The model is fitted at each corner to the extracted core. Its gain at 1 GHz is compared with a transient of the extracted transistors from power-up (row model). The band gain, imbalance and phase error are taken at 0.4, 1 and 2.5 GHz, the noise figure at 1 GHz, and the IIP3 from the model's own two tones at -25 dBm. fit_iip3_dbm is the transistors' short two-tone that sets the model's cubic, and fit_im3_drift_db how far its IM3 moved between its last two windows. The model has no supply, power or loop of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_hot_bcs
+     - Status
+   * - model
+     - at most 0.5
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.01
+     - 0.01
+     - met
+   * - model.model_gain_db
+     - printed
+     - 16.26
+     - 15.98
+     - 16.48
+     - 16.63
+     - 15.89
+     - printed
+   * - model.transistor_gain_db
+     - printed
+     - 16.26
+     - 15.98
+     - 16.48
+     - 16.62
+     - 15.88
+     - printed
+   * - model.model_band_gain_db
+     - printed
+     - 14.76
+     - 14.23
+     - 14.77
+     - 15.34
+     - 14.54
+     - printed
+   * - model.model_imbalance_db
+     - printed
+     - 0.45
+     - 0.42
+     - 0.49
+     - 0.47
+     - 0.44
+     - printed
+   * - model.model_phase_error_deg
+     - printed
+     - 2.36
+     - 3.17
+     - 2.06
+     - 1.29
+     - 2.75
+     - printed
+   * - model.model_nf_db
+     - printed
+     - 3.58
+     - 4.12
+     - 2.99
+     - 2.95
+     - 4.08
+     - printed
+   * - model.model_iip3_dbm
+     - printed
+     - -5.38
+     - -5.09
+     - -5.18
+     - -5.97
+     - -4.53
+     - printed
+   * - model.fit_iip3_dbm
+     - printed
+     - -5.12
+     - -4.82
+     - -4.91
+     - -5.71
+     - -4.31
+     - printed
+   * - model.fit_im3_drift_db
+     - printed
+     - 0.12
+     - 0.49
+     - 0.35
+     - 0.14
+     - 0.14
+     - printed
+
 .. end model
 
 Schematic
 ~~~~~~~~~
 
 .. begin schematic
+
+Schematic, from signoff sim signoff/cowbalo.toml BENCH --schematic for every bench, written by make datasheet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - View
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_hot_bcs
+     - Status
+   * - gain
+     - at least 13
+     - schematic
+     - 15.20
+     - 14.71
+     - 15.22
+     - 15.72
+     - 14.95
+     - met
+   * - s11
+     - at most -9
+     - schematic
+     - -11.95
+     - -10.89
+     - -11.26
+     - -12.74
+     - -12.58
+     - met
+   * - nf
+     - at most 4.5
+     - schematic
+     - 3.56
+     - 4.08
+     - 2.97
+     - 2.94
+     - 4.05
+     - met
+   * - imbalance
+     - at most 1
+     - schematic
+     - 0.55
+     - 0.63
+     - 0.62
+     - 0.55
+     - 0.53
+     - met
+   * - phase
+     - at most 6
+     - schematic
+     - 3.31
+     - 4.05
+     - 3.12
+     - 2.65
+     - 3.67
+     - met
+   * - iip3
+     - at least -10
+     - schematic
+     - -5.02
+     - -4.64
+     - -4.32
+     - -5.60
+     - -4.50
+     - met
+   * - power
+     - at most 12
+     - schematic
+     - 6.89
+     - 5.97
+     - n/a
+     - 8.09
+     - 7.80
+     - met
+   * - loop_pm
+     - at least 45
+     - schematic
+     - 77.91
+     - 79.56
+     - 76.19
+     - 76.21
+     - 80.67
+     - met
+   * - function_tt
+     - at least 13
+     - schematic
+     - 16.49
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - met
+   * - function
+     - at least 13
+     - schematic
+     - 16.49
+     - 16.21
+     - 16.69
+     - 16.84
+     - 16.11
+     - met
+   * - model
+     - at most 0.5
+     - schematic
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - met
+   * - iip3_stretch
+     - at least -5
+     - schematic
+     - -5.02
+     - -4.64
+     - -4.32
+     - -5.60
+     - -4.50
+     - missed (stretch) at tt, ff_cold
+   * - nf_stretch
+     - at most 3.5
+     - schematic
+     - 3.56
+     - 4.08
+     - 2.97
+     - 2.94
+     - 4.05
+     - missed (stretch) at tt, ss_hot, ss_hot_bcs
+
 .. end schematic
 
 Extracted
 ~~~~~~~~~
 
 .. begin extracted
+
+Extracted core with the mixer's schematic, from signoff run signoff/cowbalo.toml (make check), written by make datasheet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - View
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_hot_bcs
+     - Status
+   * - gain
+     - at least 13
+     - extracted core
+     - 14.79
+     - 14.24
+     - 14.78
+     - 15.37
+     - 14.56
+     - met
+   * - s11
+     - at most -9
+     - extracted core
+     - -11.82
+     - -10.43
+     - -11.00
+     - -13.18
+     - -12.46
+     - met
+   * - nf
+     - at most 4.5
+     - extracted core
+     - 3.58
+     - 4.12
+     - 2.99
+     - 2.94
+     - 4.07
+     - met
+   * - imbalance
+     - at most 1
+     - extracted core
+     - 0.68
+     - 0.67
+     - 0.73
+     - 0.66
+     - 0.66
+     - met
+   * - phase
+     - at most 6
+     - extracted core
+     - 2.00
+     - 2.79
+     - 1.73
+     - 2.30
+     - 2.60
+     - met
+   * - iip3
+     - at least -10
+     - extracted core
+     - -4.91
+     - -4.44
+     - -4.12
+     - -5.54
+     - -4.34
+     - met
+   * - power
+     - at most 12
+     - extracted core
+     - 6.66
+     - 5.80
+     - n/a
+     - 7.79
+     - 7.51
+     - met
+   * - loop_pm
+     - at least 45
+     - extracted core
+     - 78.97
+     - 80.64
+     - 77.14
+     - 77.10
+     - 81.93
+     - met
+   * - function_tt
+     - at least 13
+     - extracted core
+     - 16.26
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - met
+   * - function
+     - at least 13
+     - extracted core
+     - 16.26
+     - 15.98
+     - 16.48
+     - 16.62
+     - 15.88
+     - met
+   * - model
+     - at most 0.5
+     - extracted core
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.01
+     - 0.01
+     - met
+   * - iip3_stretch
+     - at least -5
+     - extracted core
+     - -4.91
+     - -4.44
+     - -4.12
+     - -5.54
+     - -4.34
+     - missed (stretch) at ff_cold
+   * - nf_stretch
+     - at most 3.5
+     - extracted core
+     - 3.58
+     - 4.12
+     - 2.99
+     - 2.94
+     - 4.07
+     - missed (stretch) at tt, ss_hot, ss_hot_bcs
+
 .. end extracted
 
 Curves
@@ -124,4 +548,15 @@ Layout
 .. image:: layout.png
 
 .. begin layout
+
+Area in um2 from the LVS of signoff run signoff/cowbalo_lna.toml (make check), written by make datasheet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - cowbalo_lna.area_um2
+     - 83183
+
 .. end layout

@@ -113,6 +113,7 @@ Schematic, with no estimated wire loads since the core is drawn, from signoff si
 | loop_pm | at least 45 | schematic | 77.91 | 79.56 | 76.19 | 76.21 | 80.67 | met |
 | function_tt | at least 13 | schematic | 16.49 | n/a | n/a | n/a | n/a | met |
 | function | at least 13 | schematic | 16.49 | 16.21 | 16.69 | 16.84 | 16.11 | met |
+| model | at most 0.5 | schematic | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | met |
 | iip3_stretch | at least -5 | schematic | -5.02 | -4.64 | -4.32 | -5.60 | -4.50 | missed (stretch) at tt, ff_cold |
 | nf_stretch | at most 3.5 | schematic | 3.56 | 4.08 | 2.97 | 2.94 | 4.05 | missed (stretch) at tt, ss_hot, ss_hot_bcs |
 <!-- end schematic -->
@@ -132,6 +133,7 @@ Extracted core with the mixer's schematic, from signoff run signoff/cowbalo.toml
 | loop_pm | at least 45 | extracted core | 78.97 | 80.64 | 77.14 | 77.10 | 81.93 | met |
 | function_tt | at least 13 | extracted core | 16.26 | n/a | n/a | n/a | n/a | met |
 | function | at least 13 | extracted core | 16.26 | 15.98 | 16.48 | 16.62 | 15.88 | met |
+| model | at most 0.5 | extracted core | 0.00 | 0.00 | 0.00 | 0.01 | 0.01 | met |
 | iip3_stretch | at least -5 | extracted core | -4.91 | -4.44 | -4.12 | -5.54 | -4.34 | missed (stretch) at ff_cold |
 | nf_stretch | at most 3.5 | extracted core | 3.58 | 4.12 | 2.99 | 2.94 | 4.07 | missed (stretch) at tt, ss_hot, ss_hot_bcs |
 <!-- end extracted -->
@@ -233,10 +235,13 @@ ones judged.
 | `make records` | the model's long records (`make record-iip3`, `record-blocker`, `record-sweeps`), written to doc/records.rst |
 | `make datasheet` | the tables of doc/datasheet.rst, from the last `make check` and the schematic runs of `make readme` |
 
-On this machine (8 cores, with other simulations running beside it), `make`
-took 3 min 50 s and `make check` 5 min 24 s from a clean build folder, and
-`.ci/run` 5 min 35 s on a clean clone with an empty HOME, most of it in the
-two-tone and power-up transients of the extracted core.
+On this machine (8 cores), `.ci/run` took 9 min 9 s on a clean clone with an
+empty HOME, nearly all of it in `make check`: 5 min 6 s for the rows of
+signoff/cowbalo.toml (mostly the two-tone, power-up and model benches of the
+extracted core) and 3 min for its two circuit faults. `make`, run after it
+with the netlists and the extraction already built, took 5 min 19 s, since it
+runs the benches one after another. `make datasheet` took 6 min 9 s, most of
+it in the schematic runs of `make readme`.
 
 `.ci/run` installs what it uses and calls `make check`.
 
