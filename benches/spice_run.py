@@ -51,9 +51,9 @@ def write_spiceinit(folder):
 def start_ngspice(folder, deck, log):
     """ngspice in the background, its output going to the log file."""
     try:
-        handle = open(Path(folder) / log, "w")
-        return subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdin=subprocess.DEVNULL,
-                                stdout=handle, stderr=subprocess.STDOUT, text=True)
+        with open(Path(folder) / log, "w") as handle:
+            return subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdin=subprocess.DEVNULL,
+                                    stdout=handle, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
         raise SpiceError("ngspice is not on PATH")
     except OSError as error:

@@ -196,9 +196,13 @@ def markdown(header, lines):
     return out + ["| " + " | ".join(cells) + " |" for cells in lines]
 
 
+def restructured(path):
+    return str(path).endswith(".rst")
+
+
 def markers(path, marker):
     """Comment lines around a table: reStructuredText comments in a .rst file, HTML ones elsewhere."""
-    if str(path).endswith(".rst"):
+    if restructured(path):
         return f".. begin {marker}", f".. end {marker}"
     return f"<!-- begin {marker} -->", f"<!-- end {marker} -->"
 
@@ -213,7 +217,7 @@ def insert(path, marker, table):
     if lines.count(begin) != 1 or lines.count(end) != 1 or lines.index(begin) > lines.index(end):
         raise TableError(f"{path} must hold {begin} once and {end} once after it")
     # reStructuredText needs a blank line between a comment and a table
-    padding = [""] if str(path).endswith(".rst") else []
+    padding = [""] if restructured(path) else []
     lines[lines.index(begin) + 1:lines.index(end)] = padding + table + padding
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -290,6 +294,7 @@ def main():
     corners = list(filter(None, arguments.corners.split(",")))
     if not arguments.insert and not (arguments.out and arguments.title):
         parser.error("give --out and --title, or --insert")
+    layout = markdown if arguments.insert and not restructured(arguments.insert) else grid
     try:
         rows = read_limits(arguments.limits)
         values = [value for path in arguments.values for value in read_values(path)]
@@ -311,7 +316,6 @@ def main():
                     raise TableError(f"the limits hold no row {', '.join(unknown)}")
                 rows = {name: rows[name] for name in chosen}
             rows |= printed_rows(filter(None, arguments.figures.split(",")))
-            layout = markdown if arguments.insert and not arguments.insert.endswith(".rst") else grid
             table = corner_table(run_values(arguments.runs, rows, corners), rows, corners, layout)
         elif not values:
             raise TableError(f"a {arguments.kind} table needs --values")
@@ -319,7 +323,6 @@ def main():
             views = {}
             for row, *_, view in values:
                 views.setdefault(row, set()).add(arguments.view or view)
-            layout = markdown if arguments.insert and not arguments.insert.endswith(".rst") else grid
             table = corner_table(worst_by_corner(values, rows), rows, corners, layout,
                                  {row: ", ".join(sorted(names)) for row, names in views.items()})
         else:
