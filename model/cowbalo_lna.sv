@@ -120,10 +120,10 @@ module cowbalo_lna #(
   real last[3];
 
   // The all-pass sections are bilinear, y[k] = c x[k] + x[k-1] - c y[k-1], so
-  // that their gain stays exactly one. Their phase is short by about
-  // (pi f T)^2 / 3 of itself, 0.01 degrees at 1 GHz.
-  real spread_p;  // c = (wa - 2/T) / (wa + 2/T) of outp
-  real spread_n;
+  // that their gain stays exactly one. Their phase is that of a frequency higher
+  // by a factor of about 1 + (pi f T)^2 / 3, 0.01 degrees more lag at 1 GHz.
+  real all_pass_p;  // c = (wa - 2/T) / (wa + 2/T) of outp
+  real all_pass_n;
 
   real pin_source_ohm;  // the source resistance that the PIN section was made for
   real pin_divider;     // 1 / (1 + R_s G_in)
@@ -169,7 +169,7 @@ module cowbalo_lna #(
     return decay[section] * output_last + now[section] * input_now + last[section] * input_last;
   endfunction
 
-  function automatic real all_pass(real corner_hz);
+  function automatic real all_pass_coefficient(real corner_hz);
     real wa = 2.0 * PI * corner_hz;
     return (wa - 2.0 / STEP_S) / (wa + 2.0 / STEP_S);
   endfunction
@@ -247,8 +247,8 @@ module cowbalo_lna #(
 
     // Each path then lags by the phase of its poles above the band, through
     // (1 - s/wa) / (1 + s/wa), which keeps its gain and lags it by 2 atan(f / fa).
-    v_outp = spread_p * outp_minimum + outp_minimum_last - spread_p * v_outp;
-    v_outn = spread_n * outn_minimum + outn_minimum_last - spread_n * v_outn;
+    v_outp = all_pass_p * outp_minimum + outp_minimum_last - all_pass_p * v_outp;
+    v_outn = all_pass_n * outn_minimum + outn_minimum_last - all_pass_n * v_outn;
     outp_minimum_last = outp_minimum;
     outn_minimum_last = outn_minimum;
   endfunction
@@ -371,8 +371,8 @@ module cowbalo_lna #(
 
     make_lag(OUTP, pole_p_hz);
     make_lag(OUTN, pole_n_hz);
-    spread_p = all_pass(delay_p_hz);
-    spread_n = all_pass(delay_n_hz);
+    all_pass_p = all_pass_coefficient(delay_p_hz);
+    all_pass_n = all_pass_coefficient(delay_n_hz);
     zero_share = pole_n_hz / zero_n_hz;
     if (a3_per_v2 < 0.0) v_limit = $sqrt(-1.0 / (3.0 * a3_per_v2));
     noise_sigma = noise_v_rthz / $sqrt(2.0 * STEP_S);
