@@ -6,8 +6,6 @@ import sys
 import time
 from pathlib import Path
 
-import numpy
-
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path[:0] = [str(BENCHES), str(ROOT / "model")]
@@ -52,11 +50,6 @@ MODEL_TWOTONE_DBM = -25.0
 MODEL_TWOTONE_PERIODS = 4
 
 
-def emf_volts(dbm):
-    """Peak EMF behind SOURCE_OHM that makes the given available power."""
-    return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10))
-
-
 # DECKS
 
 def deck(title, header, netlist, harness, body):
@@ -85,7 +78,7 @@ def small_signal_body():
 
 
 def twotone_body():
-    emf = emf_volts(TWOTONE_DBM)
+    emf = fit.emf_volts(TWOTONE_DBM)
     return "\n".join([
         "Vdd vdd 0 {vdd}",
         "Vrefon refon 0 1",
@@ -112,16 +105,7 @@ def powerup_body(func_deck):
 # FIGURES
 
 def read_small_signal(folder):
-    names = ["frequency", "real(v(pad))", "imag(v(pad))", "real(v(outp))", "imag(v(outp))",
-             "real(v(outn))", "imag(v(outn))", "real(v(board))", "imag(v(board))"]
-    table = fit.read_table(folder / "model_ac.txt", names)
-    frequency = table["frequency"]
-    pad = table["real(v(pad))"] + 1j * table["imag(v(pad))"]
-    outp = table["real(v(outp))"] + 1j * table["imag(v(outp))"]
-    outn = table["real(v(outn))"] + 1j * table["imag(v(outn))"]
-    board = table["real(v(board))"] + 1j * table["imag(v(board))"]
-    if numpy.any(numpy.abs(pad) == 0):
-        raise fit.FitError("v(pad) is zero at a point of the sweep")
+    frequency, pad, outp, outn, board = fit.read_ac(folder / "model_ac.txt")
     # The source has a 1 V EMF, so its resistor carries (1 - v(board)) / R into the pin.
     admittance = (1 - board) / SOURCE_OHM / pad
     noise = fit.read_table(folder / "model_noise.txt", ["frequency", "inoise_spectrum"])
@@ -143,7 +127,7 @@ def fitted_params(folder):
     iip3_low, iip3_high, _, _, drift = twotone_iip3.measure(
         str(folder / "model_twotone.txt"), TWOTONE_PERIODS, TWOTONE_DBM, TWOTONE_SETTLED_DB)
     im3_dbc = (2 * (TWOTONE_DBM - iip3_low), 2 * (TWOTONE_DBM - iip3_high))
-    params["a3_per_v2"] = fit.cubic_coefficient(params, TWOTONE_HZ, emf_volts(TWOTONE_DBM),
+    params["a3_per_v2"] = fit.cubic_coefficient(params, TWOTONE_HZ, fit.emf_volts(TWOTONE_DBM),
                                                 im3_dbc, SOURCE_OHM)
     return params, {"im3_drift_db": drift, "iip3_fit_dbm": min(iip3_low, iip3_high)}
 
@@ -193,7 +177,7 @@ def model_figures(folder, params_path, deadline):
     band_gain, imbalance, phase_error = [], [], []
     for tone_hz in BAND_TONES_HZ:
         record = model_run(binary, params_path, folder / f"model_tone_{tone_hz / 1e9:g}ghz.txt",
-                           [(tone_hz, emf_volts(TONE_DBM))],
+                           [(tone_hz, fit.emf_volts(TONE_DBM))],
                            MODEL_SETTLE_S + GAIN_CYCLES / tone_hz, MODEL_SETTLE_S, deadline)
         band_gain.append(drive.gain_db(record, tone_hz, GAIN_CYCLES))
         ratio_db, phase_deg = output_balance(record, tone_hz, GAIN_CYCLES)
@@ -205,7 +189,7 @@ def model_figures(folder, params_path, deadline):
     figures["model_imbalance_db"] = max(imbalance)
     figures["model_phase_error_deg"] = max(phase_error)
 
-    emf = emf_volts(MODEL_TWOTONE_DBM)
+    emf = fit.emf_volts(MODEL_TWOTONE_DBM)
     span = 2 * MODEL_TWOTONE_PERIODS * twotone_iip3.COMMON_PERIOD
     record = model_run(binary, params_path, folder / "model_twotone_model.txt",
                        [(TWOTONE_HZ[0], emf), (TWOTONE_HZ[1], emf)],

@@ -8,11 +8,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
+from fit import noise_figure_db  # noqa: E402
 from waveform import MeasurementError, read_record  # noqa: E402
 
-BOLTZMANN = 1.380649e-23
-SOURCE_NOISE = 4 * BOLTZMANN * 290 * 50  # V^2/Hz of the 50 ohm source at 290 K
 BAND_HZ = (0.4e9, 2.5e9)
 SPOT_HZ = 1e9
 EDGE = 1e-6  # relative, for frequencies printed to nine digits
@@ -50,10 +49,6 @@ def require_span(record, path, low, high):
     if frequency[0] > low * (1 + EDGE) or frequency[-1] < high * (1 - EDGE):
         raise PlotError(f"{path} sweeps {frequency[0]:g} to {frequency[-1]:g} Hz, "
                         f"which does not hold {low:g} to {high:g} Hz")
-
-
-def noise_figure_db(inoise):
-    return 10 * math.log10(1 + inoise ** 2 / SOURCE_NOISE)
 
 
 def netlist_view(folder):

@@ -51,6 +51,19 @@ def read_table(path, columns):
     return {name: table[:, names.index(name)] for name in columns}
 
 
+def read_ac(path, nets=("pad", "outp", "outn", "board")):
+    """Frequency and the complex voltages of the nets, v(pad) first, of the model bench's
+    AC sweep, which a 1 V EMF drives."""
+    if nets[0] != "pad":
+        raise FitError(f"the nets read from {path} must start with pad, not {nets[0]}")
+    names = ["frequency"] + [f"{part}(v({net}))" for net in nets for part in ("real", "imag")]
+    table = read_table(path, names)
+    voltages = [table[f"real(v({net}))"] + 1j * table[f"imag(v({net}))"] for net in nets]
+    if numpy.any(numpy.abs(voltages[0]) == 0):
+        raise FitError(f"v(pad) is zero at a point of {path}")
+    return (table["frequency"], *voltages)
+
+
 def in_band(frequency):
     low, high = BAND_HZ
     chosen = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
@@ -133,6 +146,11 @@ def fit_noise(frequency, density):
     if rise <= 0:
         return math.sqrt(white), FAR_ZERO_HZ
     return math.sqrt(white), math.sqrt(white / rise) * 1e9
+
+
+def emf_volts(dbm, source_ohm=50.0):
+    """Peak EMF behind source_ohm that makes the given available power."""
+    return math.sqrt(8 * source_ohm * 1e-3 * 10 ** (dbm / 10))
 
 
 def noise_figure_db(density, source_ohm=50.0):

@@ -20,6 +20,7 @@ sys.path[:0] = [str(MODEL), str(ROOT / "benches")]
 
 import drive                                # noqa: E402
 import fit                                  # noqa: E402
+from fit import emf_volts                   # noqa: E402
 from powerup import positive_integer, positive_number  # noqa: E402
 from waveform import MeasurementError       # noqa: E402
 
@@ -57,8 +58,6 @@ NOISE_SEGMENTS = 100                                                # 20 us in a
 NOISE_HALF_BAND_HZ = 100e6                                          # 41 bins of 5 MHz
 NOISE_CENTRES_HZ = tuple(float(300_000_000 + 100_000_000 * index) for index in range(27))
 
-AC_COLUMNS = ["frequency", "real(v(pad))", "imag(v(pad))", "real(v(outp))", "imag(v(outp))",
-              "real(v(outn))", "imag(v(outn))"]
 
 INTRO = """\
 Long records of the model
@@ -79,11 +78,6 @@ own sub-command between its ``.. begin`` and ``.. end`` comments.
 
 class RecordError(Exception):
     pass
-
-
-def emf_volts(dbm):
-    """Peak EMF behind SOURCE_OHM that makes the given available power."""
-    return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10))
 
 
 def db(ratio):
@@ -238,13 +232,8 @@ def noise_figures(frequency, density, gain_hz, gain_emf, centres_hz, half_band_h
 
 def transistor_gain(folder):
     """Frequency and 20 log10 |(v(outp) - v(outn)) / v(pad)| of the corner's AC sweep."""
-    table = fit.read_table(Path(folder) / "model_ac.txt", AC_COLUMNS)
-    pad = table["real(v(pad))"] + 1j * table["imag(v(pad))"]
-    outp = table["real(v(outp))"] + 1j * table["imag(v(outp))"]
-    outn = table["real(v(outn))"] + 1j * table["imag(v(outn))"]
-    if numpy.any(pad == 0):
-        raise fit.FitError(f"v(pad) is zero at a point of {Path(folder) / 'model_ac.txt'}")
-    return table["frequency"], 20 * numpy.log10(numpy.abs((outp - outn) / pad))
+    frequency, pad, outp, outn = fit.read_ac(Path(folder) / "model_ac.txt", ("pad", "outp", "outn"))
+    return frequency, 20 * numpy.log10(numpy.abs((outp - outn) / pad))
 
 
 def transistor_nf(folder):

@@ -105,6 +105,11 @@ class Noise(unittest.TestCase):
         self.assertEqual(zero, fit.FAR_ZERO_HZ)
         self.assertLess(abs(white / 1e-9 - 1), 0.01)
 
+    def test_emf_of_available_power(self):
+        # -40 dBm in a matched 50 ohm load is 3.162 mV peak, half of the EMF
+        self.assertAlmostEqual(fit.emf_volts(-40.0), 6.32456e-3, delta=1e-8)
+        self.assertAlmostEqual(fit.emf_volts(-40.0, 200.0), 2 * 6.32456e-3, delta=2e-8)
+
     def test_noise_figure_of_source_noise(self):
         density = math.sqrt(4 * BOLTZMANN * 290 * 50)
         self.assertAlmostEqual(fit.noise_figure_db(density), 10 * math.log10(2), places=9)
@@ -163,6 +168,19 @@ class Files(unittest.TestCase):
             path.write_text("frequency a\n1 2\n2 4\n3 x\n4 8\n")
             with self.assertRaisesRegex(fit.FitError, "line 4"):
                 fit.read_table(path, ["frequency", "a"])
+
+    def test_ac_sweep_read_as_complex(self):
+        header = ["frequency"] + [f"{part}(v({net}))" for net in ("pad", "outp", "outn", "board")
+                                  for part in ("real", "imag")]
+        rows = [[hz, 0.5, 0.1, 1.5, -0.2, -1.4, 0.3, 0.9, 0.0] for hz in (1e9, 2e9, 3e9, 4e9)]
+        with tempfile.TemporaryDirectory() as folder:
+            frequency, pad, outp, outn, board = fit.read_ac(write_table(folder, "ac.txt", header, rows))
+            self.assertEqual(list(frequency), [1e9, 2e9, 3e9, 4e9])
+            self.assertEqual((pad[0], outp[0], outn[0], board[0]),
+                             (0.5 + 0.1j, 1.5 - 0.2j, -1.4 + 0.3j, 0.9 + 0j))
+            rows[2][1:3] = [0.0, 0.0]
+            with self.assertRaisesRegex(fit.FitError, "v\\(pad\\) is zero"):
+                fit.read_ac(write_table(folder, "ac.txt", header, rows))
 
     def test_missing_file_fails(self):
         with self.assertRaises(fit.FitError):
