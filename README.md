@@ -235,10 +235,11 @@ ones judged.
 | `make records` | the model's long records (`make record-iip3`, `record-blocker`, `record-sweeps`), written to doc/records.rst |
 | `make datasheet` | the tables of doc/datasheet.rst, from the last `make check` and the schematic runs of `make readme` |
 
-On this machine (8 cores), `.ci/run` took 9 min 9 s on a clean clone with an
-empty HOME, nearly all of it in `make check`: 5 min 6 s for the rows of
-signoff/cowbalo.toml (mostly the two-tone, power-up and model benches of the
-extracted core) and 3 min for its two circuit faults. `make`, run after it
+On this machine (8 cores), `.ci/run` took 11 min 9 s on a clean clone of
+9ddeff1 with an empty HOME, nearly all of it in `make check`: 6 min 17 s for
+the rows of signoff/cowbalo.toml (mostly the two-tone, power-up and model
+benches of the extracted core) and 3 min 32 s for its two circuit faults, as
+signoff timed them. `make`, run after an earlier `.ci/run` at 2addb17
 with the netlists and the extraction already built, took 5 min 19 s, since it
 runs the benches one after another. `make datasheet` took 6 min 9 s, most of
 it in the schematic runs of `make readme`.
