@@ -86,7 +86,9 @@ def twotone_body():
         f"Vtone2 src src1 dc 0 sin(0 {emf:.6g} {TWOTONE_HZ[1]:g})",
         ".control",
         "save v(outp) v(outn)",
-        f"tran 2p {TWOTONE_STOP_S:g} {TWOTONE_STOP_S - 2 * TWOTONE_PERIODS * 5e-9 - 1e-9:g} 2p",
+        # saved from 1 ns before the two windows that twotone_iip3 compares
+        f"tran 2p {TWOTONE_STOP_S:g} "
+        f"{TWOTONE_STOP_S - 2 * TWOTONE_PERIODS * twotone_iip3.COMMON_PERIOD - 1e-9:g} 2p",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata model_twotone.txt v(outp) v(outn)",

@@ -447,6 +447,11 @@ def provenance(command, seconds, jobs, corners):
     ])
 
 
+def section(title, *blocks):
+    """An RST section: the title underlined, then the blocks a blank line apart."""
+    return "\n\n".join([f"{title}\n{'-' * len(title)}", *blocks])
+
+
 def figure_block(figure, doc, alt):
     relative = os.path.relpath(Path(figure).resolve(), Path(doc).resolve().parent)
     return f".. image:: {relative}\n   :alt: {alt}"
@@ -504,10 +509,8 @@ def iip3_text(results, corners, limits, figure_text, run_text):
             rows.append([corner.name, f"{spacing / 1e6:g}", *[f"{value:.2f}" for value in worse], status])
     every = list(results.values())
     worst_key = min(results, key=results.get)
-    return "\n".join([
+    return section(
         "IIP3 over tone spacing and centre",
-        "---------------------------------",
-        "",
         paragraph(
             f"Two tones of {IIP3_TONE_DBM:g} dBm available power each are placed symmetrically "
             f"about each centre, and IIP3 is read at the differential output as the twotone bench "
@@ -515,20 +518,15 @@ def iip3_text(results, corners, limits, figure_text, run_text):
             f"product beside it, taking the worse side. Every tone and product lies on a 5 MHz grid, "
             f"so the DFT window of {WINDOW_STEPS * STEP_S * 1e9:g} ns ({WINDOW_STEPS} model steps, "
             f"after {SETTLE_STEPS * STEP_S * 1e9:g} ns of settling) holds whole cycles of each."),
-        "",
         paragraph(f"The table gives IIP3 in dBm. The iip3 row asks for {limit_text(limits['iip3'])} dBm "
                   f"(iip3_stretch {limit_text(limits['iip3_stretch'])} dBm), and the status names "
                   f"every centre that misses it."),
-        "",
         table(header, rows),
-        "",
         paragraph(f"IIP3 runs from {min(every):.2f} to {max(every):.2f} dBm. The lowest is at "
                   f"{worst_key[0]}, {ghz(worst_key[2])} with tones {worst_key[1] / 1e6:g} MHz apart."),
-        "",
         figure_text,
-        "",
         run_text,
-    ])
+    )
 
 
 def plot_iip3(results, corners, limits, path, work):
@@ -546,7 +544,8 @@ def plot_iip3(results, corners, limits, path, work):
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("IIP3 (dBm available)")
     axes[0].legend(fontsize=8)
-    figure.suptitle("cowbalo_lna model, IIP3 (worse side), two tones of -25 dBm", fontsize=10)
+    figure.suptitle(f"cowbalo_lna model, IIP3 (worse side), two tones of {IIP3_TONE_DBM:g} dBm",
+                    fontsize=10)
     save_plot(pyplot, figure, path)
 
 
@@ -598,10 +597,8 @@ def blocker_text(results, corners, figure_text, run_text):
     if already:
         summary.append(f"At {', '.join(already)} the gain has dropped by {DESENSE_DB:g} dB already "
                        f"at the weakest blocker of {BLOCKER_DBM[0]} dBm.")
-    return "\n".join([
+    return section(
         "Gain under a 2.4 GHz blocker",
-        "----------------------------",
-        "",
         paragraph(
             f"A signal of {SIGNAL_DBM:g} dBm available power at {ghz(SIGNAL_HZ)} is applied together "
             f"with a blocker at {ghz(BLOCKER_HZ)} from {BLOCKER_DBM[0]} to {BLOCKER_DBM[-1]} dBm. The "
@@ -610,19 +607,13 @@ def blocker_text(results, corners, figure_text, run_text):
             f"is the blocker level at which the gain has fallen by {DESENSE_DB:g} dB from the run "
             f"without a blocker, interpolated linearly between the levels. No specification row "
             f"covers the blocker, so no status is given."),
-        "",
         "Gain in dB against the blocker level in dBm:",
-        "",
         table(["Blocker", *names], rows),
-        "",
         table(["Corner", "Gain without blocker (dB)", f"{DESENSE_DB:g} dB lower at"], points),
-        "",
         paragraph(" ".join(summary)),
-        "",
         figure_text,
-        "",
         run_text,
-    ])
+    )
 
 
 def plot_blocker(results, corners, path, work):
@@ -678,6 +669,11 @@ def record_sweeps(runner, corners):
     return results
 
 
+def largest_error_hz(entry):
+    """The frequency where the model's gain is furthest from the transistors'."""
+    return max(entry["errors"], key=lambda hz: abs(entry["errors"][hz]))
+
+
 def nearest(table, hz):
     """The entry of a table keyed by frequency that lies within 1 Hz of hz."""
     for key, value in table.items():
@@ -703,7 +699,7 @@ def sweeps_text(results, corners, limits, figure_text, run_text):
     summary = []
     for corner in corners:
         entry = results[corner.name]
-        worst_hz = max(entry["errors"], key=lambda hz: abs(entry["errors"][hz]))
+        worst_hz = largest_error_hz(entry)
         least_hz = min(entry["errors"], key=lambda hz: entry["gain"][hz])
         least = entry["gain"][least_hz]
         nf_1g = nearest(entry["nf"], 1e9)
@@ -715,16 +711,13 @@ def sweeps_text(results, corners, limits, figure_text, run_text):
             f"{entry['errors'][worst_hz]:+.2f} at {ghz(worst_hz)}",
             f"{nf_1g:.2f}, {verdict([('1 GHz', nf_1g)], limits['nf'], limits['nf_stretch'])}",
         ])
-    return "\n".join([
+    return section(
         "Gain and noise figure against frequency",
-        "---------------------------------------",
-        "",
         paragraph(
             f"The gain is taken from one tone of {SWEEP_TONE_DBM:g} dBm available power per run, every "
             f"50 MHz from {ghz(SWEEP_HZ[0])} to {ghz(SWEEP_HZ[-1])}, as the differential output over "
             f"v(pin). The transistors' gain beside it is (v(outp) - v(outn)) / v(pad) from the corner's "
             f"AC sweep (model_ac.txt, {ghz(fit.BAND_HZ[0])} to {ghz(fit.BAND_HZ[1])})."),
-        "",
         paragraph(
             f"The noise figure comes from the model's own source noise (+noise=1, seed {NOISE_SEED}) "
             f"over {NOISE_SEGMENTS * WINDOW_STEPS * STEP_S * 1e6:g} us. The density of v(outp) - v(outn) "
@@ -735,26 +728,20 @@ def sweeps_text(results, corners, limits, figure_text, run_text):
             f"Each bin is divided by the squared gain from the EMF to the output, taken from the tone "
             f"runs, and NF = 10 log10(1 + S_n / (4 k 290 K 50 ohm)). The transistors' NF is the same "
             f"expression on inoise_spectrum of the corner's .noise run (model_noise.txt)."),
-        "",
         "Gain in dB and NF in dB, model against transistors:",
-        "",
         table(["Corner", "GHz", "Gain model", "Gain transistors", "Difference", "NF model",
                "NF transistors"], rows),
-        "",
         paragraph(
             f"Over {ghz(fit.BAND_HZ[0])} to {ghz(fit.BAND_HZ[1])} the gain row asks for "
             f"{limit_text(limits['gain'])} dB, the model row for a difference "
             f"{limit_text(limits['model'])} dB at 1 GHz and the nf row for {limit_text(limits['nf'])} dB "
             f"at 1 GHz (nf_stretch {limit_text(limits['nf_stretch'])} dB). The largest difference over "
             f"the band is shown for reference, since no row judges it."),
-        "",
         table(["Corner", "Least model gain (dB)", "Difference at 1 GHz (dB)",
                "Largest difference in band (dB)", "Model NF at 1 GHz (dB)"], summary),
-        "",
         figure_text,
-        "",
         run_text,
-    ])
+    )
 
 
 def plot_sweeps(results, corners, path, work):
@@ -860,7 +847,7 @@ def headline(record, results, corners):
             print(f"{corner.name}: gain_db {reference:.2f}, {DESENSE_DB:g} dB lower at {point_text(point)}")
         else:
             entry = results[corner.name]
-            worst_hz = max(entry["errors"], key=lambda hz: abs(entry["errors"][hz]))
+            worst_hz = largest_error_hz(entry)
             gain, ac, nf, noise = sweep_at(entry, 1e9)
             print(f"{corner.name}: largest gain difference {entry['errors'][worst_hz]:+.2f} dB at "
                   f"{ghz(worst_hz)}, at 1 GHz gain {gain:.2f} / {ac:.2f} dB, NF {nf:.2f} / {noise:.2f} dB "
