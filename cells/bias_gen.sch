@@ -58,8 +58,6 @@ N 220 -330 220 -350 {lab=vdd}
 N 180 -300 160 -300 {lab=pd}
 N 220 -270 220 -250 {lab=pd}
 N 220 -300 240 -300 {lab=vdd}
-N 1300 -330 1300 -350 {lab=pd}
-N 1300 -270 1300 -250 {lab=vss}
 N 2420 -330 2420 -350 {lab=vdd}
 N 2380 -300 2360 -300 {lab=pd}
 N 2420 -270 2420 -250 {lab=dcg}
@@ -215,8 +213,6 @@ ng=30
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1300 -350 1 0 {name=l23 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1300 -250 3 0 {name=l24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 -350 1 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2360 -300 0 0 {name=l26 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2420 -250 3 0 {name=l27 sig_type=std_logic lab=dcg}

@@ -26,8 +26,6 @@ N 1300 -530 1300 -550 {lab=vb_cg}
 N 1300 -470 1300 -450 {lab=cgg}
 N 2400 -530 2400 -550 {lab=fb}
 N 2400 -470 2400 -450 {lab=cgg}
-N 200 -330 200 -350 {lab=cgg}
-N 200 -270 200 -250 {lab=vss}
 C {iopin.sym} 80 -970 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 80 -940 0 0 {name=p2 lab=vss}
 C {ipin.sym} 80 -910 0 0 {name=p3 lab=rfin}
@@ -95,5 +93,3 @@ w=25u
 l=25u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 200 -350 1 0 {name=l17 sig_type=std_logic lab=cgg}
-C {lab_pin.sym} 200 -250 3 0 {name=l18 sig_type=std_logic lab=vss}

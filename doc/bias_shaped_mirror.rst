@@ -10,9 +10,12 @@ currents are those of two rppd pull-ups, which cannot sustain themselves. The
 circuit therefore has no start-up, and the func bench shows power-up from zero
 supply and reference at every corner (table below).
 
-Every figure in this note comes from the schematic with the estimated wire
-loads, in ngspice with the kit's models. None comes from a model or an
-extracted layout, because neither exists yet.
+Every figure in this note comes from the schematic as it stood before the
+core was drawn, with estimated wire loads, in ngspice with the kit's models.
+The core (cg_stage, cs_stage and bias_gen) has since been drawn in Magic and
+is signed off on its extracted netlist, whose wiring replaces the estimates.
+The figures of the drawn core are in the README's results and in the design
+notes (balance of the extracted core).
 
 The law
 -------
@@ -106,8 +109,9 @@ The stages were resized with the bias:
 - R_b1 10 kohm (was 5 kohm), which moves the C_fb coupling corner down and
   cut the 0.4 GHz phase error at the bcs corners from 4.6 to 2.6 degrees.
 
-The bias draws about 0.37 mA with the reference at tt. A wire load of 20 fF
-is added on the mirror gate line ``pd``.
+The bias draws about 0.37 mA with the reference at tt. In the runs of this
+note the mirror gate line ``pd`` carried an estimated wire load of 20 fF,
+which the drawn core replaces with its extracted wiring.
 
 Results
 -------

@@ -417,18 +417,32 @@ finished after 11 minutes of CPU time at each corner (10 ns of it took two
 minutes), and the AC figures at tt fell to 13.77 dB of gain and -8.54 dB of
 S11, against 14.97 dB and -11.52 dB on the schematic.
 
-- Cause: the kit's models carry per-device terms (the fringe capacitance
-  cfrw is divided by the finger count), so 145 separate fingers carry more
-  capacitance than one device of 145 fingers. A single M2 gave the same DC
-  current both ways but 50 % more imaginary drain admittance as separate
-  fingers (a one-device AC run). Magic also gives each finger the whole area
-  of both diffusions beside it, so a shared one counts twice.
+- Cause of the run time: every finger is a PSP device of its own, 486 of
+  them against 23 once merged.
+- Cause of the AC figures: the kit's outer fringe, not the junctions. Magic
+  splits each shared diffusion between the two fingers beside it, so the
+  junction areas and perimeters of M1, M2 and M4, summed over their fingers
+  in ``build/extracted/cowbalo_lna.spice``, are within 1 % of what the kit
+  computes for one device of that finger count (only in the bias's
+  common-centroid groups, whose fingers do not share every diffusion, are
+  Magic's areas larger, by up to 28 %). The kit's lv cards write
+  the outer fringe as cfrw = 2e-16/ng (NMOS), while PSP 103 already counts
+  it at both gate edges of every finger, so a device of ng fingers carries
+  1/ng of the fringe that the same fingers carry written one by one. A
+  single M2 gave the same DC current both ways but 50 % more imaginary drain
+  admittance as separate fingers (a one-device AC run). Which count is
+  physical is not settled (the note on device capacitance in the extracted
+  core, below).
 - Fix: ``layout/merge_fingers.py`` merges the parallel fingers of each
-  transistor into one device with ng, and leaves its junctions to the kit's
-  formula for that finger count, as in the schematic. The wiring capacitance
-  stays Magic's. The netlist holds 23 transistors (the dummies' three
-  groups among them), and the whole sign-off run takes about seven minutes.
-  The same AC run gives 14.79 dB and -11.82 dB.
+  transistor (same cell, gate, bulk, pair of channel nets, length and
+  finger width) into one device with ng, and drops Magic's junction areas
+  and perimeters, so the kit computes them for that finger count, as in the
+  schematic. The wiring capacitance stays Magic's. The netlist holds 23
+  transistors (the dummies' three groups among them), and the whole sign-off
+  run takes about seven minutes. The same AC run gives 14.79 dB and
+  -11.82 dB. The merge is kept for the run time. It also takes the flat
+  count of the fringe out of the signed-off rows, and project rows on
+  Magic's own netlist at tt hold that count instead.
 
 Power-up with a late reference and a slow supply
 ------------------------------------------------
@@ -610,3 +624,144 @@ model --samples 0`` (extracted core).
   phase left over by its pole and zero. It keeps the fitted magnitudes. The
   model's own phase error at 0.4, 1 and 2.5 GHz is now 1.3 to 3.2 degrees
   (``model_phase_error_deg`` of the same bench, rerun).
+
+Device capacitance in the extracted core
+----------------------------------------
+
+The S11 and gain rows of the extracted core rest on two conventions of the
+kit for the transistors' own capacitance, and the signed-off netlist takes
+both the favourable way: the extraction writes every MOS with pre_layout=0,
+and each transistor's fingers are merged into one device (note above). We
+read the kit's model card to see what each convention changes, and ran the
+devices alone to size it.
+
+The lv devices are the subcircuits ``sg13_lv_nmos`` and ``sg13_lv_pmos`` of
+``libs.tech/ngspice/models/sg13g2_moslv_mod.lib`` in IHP's open SG13G2 PDK,
+with the PSP 103.6 parameters of ``sg13g2_moslv_parm.lib``. pre_layout is 1
+by default. The kit ships the PSP source it compiles
+(``libs.tech/verilog-a/psp103/PSP103_module.include``), which gives the
+equations below.
+
+- pre_layout=0 shortens two lengths and changes nothing else in the
+  default (rfmode=0) model. The overlap length lov falls from 29.4 to
+  20.4 nm for the NMOS (25.3 to 16.4 nm for the PMOS), and dlq takes 20 nm
+  more off the charge length (30 nm for the PMOS). PSP puts an overlap
+  capacitance of eps_ox W_Ecv LOV / TOXOV at the source and at the drain,
+  and takes the intrinsic charge over L_Ecv = L - 2 LAP + DLQ, which for the
+  NMOS at L = 0.13 um falls from 57 to 37 nm. The outer fringe cfrw is the
+  same for both settings. Only the RF model (rfmode=1) also drops most of
+  its fringe at pre_layout=0.
+- Neither the card nor the kit's documentation (libs.doc holds the process
+  specification, the layout rules and an EM note) says what an extraction
+  must return in place of the removed share. The share sits at and under
+  the gate edge. Magic cannot return it, because the kit's Magic rules
+  (``libs.tech/magic/ihp-sg13g2-extract.tech``) leave the transistor types
+  out of every parasitic capacitance to active and poly and have no poly to
+  diffusion coupling. They give metal over and beside the gates, and the
+  poly edges' coupling to Metal1. At M4, pre_layout=0 takes 44.7 fF out of the
+  gate to drain capacitance (table below), and Magic gives 13.4 fF between
+  M4's gate and csd.
+- The NMOS card writes the outer fringe as cfrw = 2e-16/ng F per um of
+  width (1e-16/ng for the PMOS). PSP already applies it per finger, at the
+  source edge and at the drain edge, on the finger width W/NF, and
+  multiplies the finger by NF. On its own, PSP therefore gives two fringed
+  edges per finger and the same total however the fingers are written. The
+  kit's division by ng makes the total depend on the netlist. A device of
+  ng fingers carries 1/ng of the fringe that the same fingers carry as
+  ng devices, a difference of 2 cfrw(ng=1) W_cv (1 - 1/ng) per finger,
+  where W_cv is the finger width less 10 nm. The card gives no reason for
+  the division.
+
+We ran one-device decks in ngspice at tt and 27 C, with the kit's tt section
+of ``cornerMOSlv.lib`` and the OSDI models loaded as ``benches/spice_run.py``
+loads them, one thread per run. The gate, drain, source and bulk each sit on
+a DC source, the gate's with 1 V of AC, and Cgg, Cgd and Cgs are the
+imaginary gate, drain and source currents at 1 GHz over omega. "Merged" is
+one ``sg13_lv_nmos`` with w=20u l=0.13u ng=10, "flat" is ten with w=2u ng=1
+in parallel, with source and bulk at 0 V.
+
+=====================  ==========  ==========  ==========  ==========
+Cgg (fF), Vgs / Vds    merged, 1   flat, 1     merged, 0   flat, 0
+=====================  ==========  ==========  ==========  ==========
+0 / 0 V                18.97       26.13       13.33       20.49
+0.4 / 0.6 V            19.71       26.88       13.82       20.98
+0.55 / 0.6 V           24.00       31.17       16.63       23.79
+0.6 / 0.6 V            24.98       32.14       17.27       24.43
+1.2 / 0.6 V            30.52       37.68       20.91       28.08
+=====================  ==========  ==========  ==========  ==========
+
+The column heads give the view and pre_layout. The figures of the shared
+notes (24.0, 31.2, 16.6 and 23.8 fF) are those at Vgs = 0.55 V and
+Vds = 0.6 V. Flat exceeds merged by 7.16 fF at every bias, which is
+2 x 10 x 0.2 fF/um x 1.99 um x 0.9, since the fringe charge is linear in
+the voltage. pre_layout=0 takes out 5.6 fF at 0 V, 7.7 fF at 0.6 V and
+9.6 fF at 1.2 V. In a copy of the card in which lov and dlq each follow a
+switch of their own, lov takes 5.1 fF and dlq 2.6 fF at Vgs = Vds = 0.6 V
+(5.4 and 4.2 fF at Vgs = 1.2 V).
+
+The same decks on the core's own devices, at the tt operating point of the
+harness (an operating-point run of the conservative view's ac deck, all
+four terminals driven to their node voltages):
+
+==============================  ==========  ==========  ==========  ==========
+Device, figure (fF)             merged, 0   merged, 1   flat, 0     flat, 1
+==============================  ==========  ==========  ==========  ==========
+M1 (7 x 5 um), Cgg              28.1        40.2        40.1        52.2
+M2 (145 x 3.2 um), Cgg          381.1       558.4       564.9       742.1
+M4 (145 x 1.72 um), Cgd         97.1        141.7       148.3       192.9
+==============================  ==========  ==========  ==========  ==========
+
+The first column is the signed-off view. On M2's gate each of the two
+conventions is worth about 180 fF, which C_in places at rfin. It is the
+largest device share of the input capacitance on which the views differ.
+
+The one measured figure that the kit gives for these terms is the Miller
+capacitance of its process specification
+(``libs.doc/doc/SG13G2_os_process_spec.pdf``, sections 2.1 and 2.2), 0.36
+fF/um for the NMOS (0.32 to 0.40) and 0.35 fF/um for the PMOS (0.31 to 0.39).
+It names no test structure, finger count or bias, and refers the method to
+note A.k1, which describes the MIM measurement. Taken as the gate to drain
+capacitance per um of drain edge with every terminal at 0 V, the same decks
+give:
+
+=====  ==========  ==========  ==========  ==========  ============
+Cgd    merged, 1   merged, 0   flat, 1     flat, 0     specification
+=====  ==========  ==========  ==========  ==========  ============
+NMOS   0.426       0.302       0.606       0.481       0.32 to 0.40
+PMOS   0.392       0.258       0.483       0.349       0.31 to 0.39
+=====  ==========  ==========  ==========  ==========  ============
+
+For the NMOS no view falls inside the range. The specification lies between
+the two merged views, and both flat views lie above it. For the PMOS the
+flat view with pre_layout=0 sits on the target. The kit's overlap at
+pre_layout=1 alone gives about 0.40 fF/um for the NMOS, the top of the
+range. An open issue of the kit's repository (IHP-Open-PDK #34) reports the
+0.64 fF/um of a single 5 um finger as about twice that of other 0.13 um
+processes.
+
+Neither question is settled by this.
+
+- Whether the share that pre_layout=0 removes is real. It is settled that
+  our extraction does not return it, since Magic has no term for the gate
+  edge. At M4 it gives 13.4 fF of metal coupling against the 44.7 fF
+  removed. Whether the signed-off view then lacks device capacitance
+  depends on whether the pre_layout=1 lengths are physical, and the kit's
+  one measured figure lies between the two settings.
+- Which count of the fringe is physical. Both netlists describe the same
+  drawn fingers, so at most one can be right. PSP's own rule counts every
+  gate edge, which is the flat count. The kit divides by ng without a
+  stated reason, and its measured Miller capacitance lies below the flat
+  count for the NMOS in both settings. This speaks against adding the full
+  fringe on top of the card's overlap, but the figure's conditions are not
+  given.
+
+Either question would be settled by IHP stating which extraction
+pre_layout=0 expects and on which structures (finger count) the lv card's
+capacitances were fitted, or by a measured Cgg of a multi-finger device.
+Until then the project takes no view as physical. The signed-off rows stay
+on the merged netlist with pre_layout=0, the kit's post-layout setting with
+Magic's wiring. The merged netlist with pre_layout=1 on every MOS is the
+conservative view, because it keeps the whole overlap and charge length that
+Magic does not return, and its S11 and gain rows are judged at every corner.
+Magic's flat netlist adds the full per-edge fringe on top and is held at tt
+as the bound. Both kinds of project rows stay.

@@ -24,8 +24,10 @@ the first cut departs from these fixes.
      - The boost is tapped at the cascode drain csd, and the rppd R_c from csd
        to outn sets R_c C2 equal to R_CG' C1 outside the loop.
      - Rows ``phase`` and ``imbalance`` of the ac bench, at every corner with
-       ten mismatch samples, run with R_c in place. The planted fault that
-       leaves R_c out is not built yet and is listed in signoff/pending.
+       ten mismatch samples, run with R_c in place. The planted fault
+       ``tests/faults/rc_left_out.patch`` leaves R_c out of the schematic and
+       the layout script alike, and row ``phase`` of signoff/cowbalo.toml
+       (``spec:phase``) must fail on it.
    * - 2
      - Low-frequency balance is an absolute gm R product. A fixed reference
        moves it by 1.6 dB at ss_cold.

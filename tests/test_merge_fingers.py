@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "merge_fingers.py"
 CASE = ROOT / "tests" / "cases" / "merge_fingers" / "extracted.spice"
+WIDTHS = ROOT / "tests" / "cases" / "merge_fingers_width" / "extracted.spice"
 
 
 class MergeFingersTest(unittest.TestCase):
@@ -71,6 +72,18 @@ class MergeFingersTest(unittest.TestCase):
         first = self.devices(self.merged(swapped))[0]
         self.assertIn("ng=3", first)
         self.assertEqual(sorted(first[1:4:2]), ["outp", "rfin"])
+
+    def test_other_width_stays_apart(self):
+        text = WIDTHS.read_text()
+        devices = self.devices(self.merged(text))
+        self.assertEqual([(device[1:6], [token for token in device[6:] if token.split("=")[0] in ("w", "ng")])
+                          for device in devices],
+                         [(["d", "g", "s", "vss", "sg13_lv_nmos"], ["w=4e-06", "ng=2"]),
+                          (["s", "g", "d", "vss", "sg13_lv_nmos"], ["w=3e-06", "ng=1"])])
+        devices = self.devices(self.merged(text.replace("w=3u", "w=2u")))
+        self.assertEqual(len(devices), 1)
+        self.assertIn("w=6e-06", devices[0])
+        self.assertIn("ng=3", devices[0])
 
     # BROKEN INPUT
     def test_missing_file_fails(self):
