@@ -3,7 +3,7 @@
 mixer's netlist as signoff gives it.
 
 conservative: every lv MOS of cowbalo_lna, and of the subcircuits that it places, with
-              pre_layout=1, the kit's pre-layout view of its junctions and overlaps.
+              pre_layout=1, the kit's full gate overlap and charge length.
 flat:         cowbalo_lna replaced by Magic's extraction with one device per finger
               (build/extracted/cowbalo_lna.spice), as Magic wrote it."""
 import argparse
