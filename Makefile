@@ -5,7 +5,11 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CELLS    := cg_stage cs_stage bias_gen mixer_quad
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
-BENCHES  := ac noise twotone func loop model
+# The layout benches (net budgets, conservative and flat device views) judge
+# the extracted core only, so the schematic tables and the crossings leave
+# them out.
+CIRCUIT_BENCHES := ac noise twotone func loop model
+BENCHES         := $(CIRCUIT_BENCHES) net cons flat
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CROSSINGS        := ff_hot_low,ff_cold_wcs,tt_hot_high,tt_cold_low
@@ -73,7 +77,7 @@ benches: netlists extract
 # RUNS OUTSIDE CI
 # Each writes its table into doc/, generated from the runs by benches/tables.py.
 crossings: netlists
-	@for bench in $(BENCHES); do \
+	@for bench in $(CIRCUIT_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) --samples 0 || exit 1; \
 	done
 	python3 benches/tables.py runs --runs 'build/signoff/cowbalo_crossings.sim.{bench}' \
@@ -94,11 +98,11 @@ mismatch: netlists
 # signoff/cowbalo.toml (make check), which simulates the extracted core.
 readme: netlists
 	@test -s build/signoff/cowbalo/spec/values.csv || { echo "readme: run make check first"; exit 1; }
-	@for bench in $(BENCHES); do \
+	@for bench in $(CIRCUIT_BENCHES); do \
 	  signoff sim signoff/cowbalo.toml $$bench --schematic -j $(JOBS) >/dev/null || exit 1; \
 	  cp build/signoff/cowbalo.sim.$$bench/spec/values.csv build/schematic.$$bench.csv || exit 1; \
 	done
-	python3 benches/tables.py signoff --values $(BENCHES:%=build/schematic.%.csv) --corners $(CORNERS) \
+	python3 benches/tables.py signoff --values $(CIRCUIT_BENCHES:%=build/schematic.%.csv) --corners $(CORNERS) \
 	  --insert README.md --marker schematic --view schematic \
 	  --intro "Schematic, with no estimated wire loads since the core is drawn, from signoff sim signoff/cowbalo.toml BENCH --schematic for every bench, written by make readme."
 	python3 benches/tables.py signoff --values build/signoff/cowbalo/spec/values.csv --corners $(CORNERS) \
@@ -137,7 +141,7 @@ datasheet: readme
 	python3 benches/tables.py runs --runs build/signoff/cowbalo --rows model --figures $(MODEL_FIGURES) \
 	  --corners $(CORNERS) --insert doc/datasheet.rst --marker model \
 	  --intro "From the model bench in signoff run signoff/cowbalo.toml (make check), written by make datasheet. The model is fitted at each corner to the extracted core. Its gain at 1 GHz is compared with a transient of the extracted transistors from power-up (row model). The band gain, imbalance and phase error are taken at 0.4, 1 and 2.5 GHz, the noise figure at 1 GHz, and the IIP3 from the model's own two tones at -25 dBm. fit_iip3_dbm is the transistors' short two-tone that sets the model's cubic, and fit_im3_drift_db how far its IM3 moved between its last two windows. The model has no supply, power or loop of its own."
-	python3 benches/tables.py signoff --values $(BENCHES:%=build/schematic.%.csv) --corners $(CORNERS) \
+	python3 benches/tables.py signoff --values $(CIRCUIT_BENCHES:%=build/schematic.%.csv) --corners $(CORNERS) \
 	  --insert doc/datasheet.rst --marker schematic --view schematic \
 	  --intro "Schematic, from signoff sim signoff/cowbalo.toml BENCH --schematic for every bench, written by make datasheet."
 	python3 benches/tables.py signoff --values build/signoff/cowbalo/spec/values.csv --corners $(CORNERS) \
