@@ -32,10 +32,6 @@ N 200 -330 200 -350 {lab=vdd}
 N 200 -270 200 -250 {lab=csd}
 N 1300 -330 1300 -350 {lab=csd}
 N 1300 -270 1300 -250 {lab=outn}
-N 2400 -330 2400 -350 {lab=g2}
-N 2400 -270 2400 -250 {lab=vss}
-N 200 -130 200 -150 {lab=x2}
-N 200 -70 200 -50 {lab=vss}
 C {iopin.sym} 80 -970 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 80 -940 0 0 {name=p2 lab=vss}
 C {ipin.sym} 80 -910 0 0 {name=p3 lab=rfin}
@@ -121,7 +117,3 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 2400 -350 1 0 {name=l21 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 2400 -250 3 0 {name=l22 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 200 -150 1 0 {name=l23 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 200 -50 3 0 {name=l24 sig_type=std_logic lab=vss}

@@ -717,7 +717,7 @@ largest device share of the input capacitance on which the views differ.
 
 The one measured figure that the kit gives for these terms is the Miller
 capacitance of its process specification
-(``libs.doc/doc/SG13G2_os_process_spec.pdf``, sections 2.1 and 2.2), 0.36
+(SG13G2 Process Specification, sections 2.1 and 2.2), 0.36
 fF/um for the NMOS (0.32 to 0.40) and 0.35 fF/um for the PMOS (0.31 to 0.39).
 It names no test structure, finger count or bias, and refers the method to
 note A.k1, which describes the MIM measurement. Taken as the gate to drain
@@ -735,7 +735,7 @@ For the NMOS no view falls inside the range. The specification lies between
 the two merged views, and both flat views lie above it. For the PMOS the
 flat view with pre_layout=0 sits on the target. The kit's overlap at
 pre_layout=1 alone gives about 0.40 fF/um for the NMOS, the top of the
-range. An open issue of the kit's repository (IHP-Open-PDK #34) reports the
+range. An open issue in the kit's public repository, on the gate capacitance of the lv devices, reports the
 0.64 fF/um of a single 5 um finger as about twice that of other 0.13 um
 processes.
 
@@ -765,3 +765,118 @@ conservative view, because it keeps the whole overlap and charge length that
 Magic does not return, and its S11 and gain rows are judged at every corner.
 Magic's flat netlist adds the full per-edge fringe on top and is held at tt
 as the bound. Both kinds of project rows stay.
+
+The core redrawn as matched groups
+----------------------------------
+
+The released core placed every device in its own guard ring, 591 x 141 um.
+The redraw keeps the Magic script and the kit's generators, and places the
+devices in two rows on either side of one routing channel, with the
+amplifier's capacitors and the PMOS mirror array above.
+
+- Each matched group shares one guard ring: the tail group (M3 around its
+  tail unit Mtd, M1 with its replica M1r), the cascode group (M2 around its
+  replica Mr2, and above it M4 with its replicas Mr4 and M4r, so that x2 is a
+  short Metal4 hop), the reference group (My, Mn1 and Mref in common
+  centroid, with Msk) and the PMOS mirror array (Mps split over two strips,
+  Mpc, Mpsh, Mpa and Mpcs on one N-well).
+- Every strip ends in a dummy whose terminals are tied to its ring on one
+  Metal3 plate, so signoff's LVS drops them as shorted dummies. A dummy
+  gate on the diffusion of a device whose edge is not on the ring's net
+  would be an off transistor between two nets, which the schematics do not
+  hold, so the dummies are separate diffusions at the strip ends.
+- The outputs leave on the lower edge below R_CG and R_c; vdd, vss, rfin and
+  ibias leave on the left edge.
+
+The script still finds the x of a riser where one is taken, which the review
+of the release asked to replace by a table. That is not done.
+
+Figures below are wire capacitances summed from the C lines of the merged
+extraction (``python3 benches/net_caps.py --netlist
+build/extracted/cowbalo_lna_fingers.spice``, extracted layout), taken as
+the script stood at each step.
+
+csd carried 124 fF after the first redraw
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The compact placement left csd at 124.2 fF, the same as the released core,
+with 79.8 fF of it to x2.
+
+- Cause: the share is M4's own metal, not the routing. The generator strapped
+  drain and source on Metal2 over the lower three quarters of every finger,
+  so 290 drain and source stripes ran side by side over 1.72 um, on Metal1
+  and Metal2.
+- Fix: drains and sources are strapped at opposite ends of the fingers
+  (generator via coverage +40 and -40), so their Metal2 never runs side by
+  side (86.4 fF), and M4's diffusion contacts cover 30 % of the finger
+  height (57.3 fF). The gate's via is then set 0.1 um above its contact, to
+  keep its Metal2 clear of the upper straps. The amplifier's other devices
+  take the split straps and 50 % contacts as well.
+
+outp carried twice the wire of outn
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With outp and outn drawn over the same track span, outp had 12.3 fF and
+outn 5.8 fF.
+
+- Cause: outp also carries M1's drain metal, 3.4 fF of it to rfin alone,
+  and its riser from M1, which R_c has no counterpart for.
+- Fix: outn's track runs on by 72 um past the pair's span (``outn_extra``),
+  which brings it to 11.4 fF against 12.3 fF (7.7 %).
+
+S11 in the conservative view
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The conservative view (every MOS of the extracted core with pre_layout=1,
+``signoff sim signoff/cowbalo.toml cons``) misses S11 at ss_hot. S11 is
+worst at 2.5 GHz in this view (-18.3 dB at 0.4 GHz and -8.85 dB at 2.5 GHz
+at ss_hot, from the cons deck rerun with points added), so the input is
+capacitance limited. With a real part of 50 ohm, -9 dB at 2.5 GHz allows
+about 0.97 pF at rfin, and pre_layout=1 adds about 180 fF of M2's gate
+capacitance through C_in (see the note above).
+
+Three attempts on the layout, each run with ``signoff sim
+signoff/cowbalo.toml cons --corner ss_hot`` on the extracted core:
+
+1. The compact redraw with split straps and balanced outputs: -8.82 dB
+   (tt -9.75 dB, ss_cold -9.08 dB). rfin carried 58.0 fF of wire and g2
+   113.9 fF.
+2. C_in's bottom plate tapped at its right end toward M2, M2's gate risers
+   moved to the near ends of its strips, and M2's gates contacted at the
+   top only: g2 fell to 100.3 fF and S11 to -8.85 dB (ss_cold -9.11 dB).
+3. M3's drain strapped low, away from its gate bar: -8.85 dB, no change.
+
+A smaller C_in (52 um, 2.7 pF) was also run: -8.80 dB, because the CS gain
+and with it the boost fell, and the gain fell by 0.25 dB at ss_hot. It was
+not kept. Of g2's 100 fF, about 30 fF is C_in's own bottom plate over the
+substrate and about 20 fF M2's gate contacts and poly, so the wires that are
+left are worth about 0.1 dB. The next lever is the circuit: the input
+capacitance of M3's drain and M2's gate, or a boost that sets the real part
+of the input somewhat below 50 ohm, which lowers S11 at 2.5 GHz at the cost
+of the low band's margin. Row cons_s11 stays pending at ss_hot with
+-8.85 dB.
+
+R_c kept at 1.24 um
+^^^^^^^^^^^^^^^^^^^
+
+On the redrawn core the ac bench without mismatch gives an imbalance of 0.19
+to 0.27 dB and a phase error of 2.8 to 4.4 degrees over the five corners
+(``signoff sim signoff/cowbalo.toml ac --samples 0``, extracted). With R_c at
+1.14 um the phase error fell to 2.3 to 3.3 degrees but the imbalance rose to
+0.34 to 0.40 dB, over the 0.3 dB of row imbalance_nominal, so R_c stays at
+1.24 um.
+
+Extraction stalled on shorted nets
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The first build of the redraw ran Magic's extraction for over ten minutes,
+where it takes 3 s, and its partial netlist held most devices on a few nets.
+
+- Cause: a narrow device took its source and drain out on Metal3 stubs to
+  the side, which suited the released core's wide gaps. In the shared rings
+  the stubs ran into the neighbours' straps at the same height.
+- Fix: a narrow device takes its source and drain risers in the gaps on
+  either side, and the script stops where a stub would reach another
+  device. LVS then found one more short, the last x2 hop under M4r, whose
+  source strap is at the height of M4's, so the hops are placed only under
+  M4's own source strap.
