@@ -276,7 +276,10 @@ def main():
     parser.add_argument("--report", help="report.json of a signoff run")
     parser.add_argument("--values", nargs="+", default=[], help="values.csv files")
     parser.add_argument("--runs", help="run folders of signoff sim, with {bench} for the bench's name")
-    parser.add_argument("--limits", default="signoff/cowbalo.limits.toml")
+    parser.add_argument("--limits", nargs="+",
+                        default=["signoff/cowbalo.limits.toml", "signoff/cowbalo.toml"],
+                        help="files whose [[spec]] rows the table knows: the locked limits and the "
+                             "project's own rows")
     parser.add_argument("--corners", default="", help="corners in table order, comma separated")
     parser.add_argument("--rows", help="rows of a mismatch or runs table, comma separated")
     parser.add_argument("--no-rows", action="store_true", help="a runs table of the figures alone")
@@ -296,7 +299,9 @@ def main():
         parser.error("give --out and --title, or --insert")
     layout = markdown if arguments.insert and not restructured(arguments.insert) else grid
     try:
-        rows = read_limits(arguments.limits)
+        rows = {}
+        for path in arguments.limits:
+            rows |= read_limits(path)
         values = [value for path in arguments.values for value in read_values(path)]
         if arguments.kind == "report":
             if not arguments.report:

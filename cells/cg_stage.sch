@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {7 x 5u, one finger per replica stack; the width lowers vb_cg and lifts the input conductance} 340 -710 0 0 0.25 0.25 {}
-T {14 x 10u/1u, seven Mtd units; Vds equals the unit diode's, so the mirror holds over corners} 1440 -710 0 0 0.25 0.25 {}
-T {~41 ohm, Rtd over seven, keeps Vds - Vdsat of M3 above 60 mV} 2540 -710 0 0 0.25 0.25 {}
-T {~210 ohm, centres low-f outp/outn balance over corners} 340 -510 0 0 0.25 0.25 {}
+T {16 x 10u/1u, eight Mtd units; the extra tail current lifts the input conductance toward 1/50 ohm at 2.5 GHz} 1440 -710 0 0 0.25 0.25 {}
+T {~41 ohm, Rtd over seven, so the tail is about 7.7 units; keeps Vds - Vdsat of M3 above 60 mV} 2540 -710 0 0 0.25 0.25 {}
+T {~197 ohm, centres outp/outn balance of the extracted core over corners} 340 -510 0 0 0.25 0.25 {}
 T {~10k bias feed, puts the Cfb corner low enough for 0.4 GHz phase} 1440 -510 0 0 0.25 0.25 {}
 T {~0.95 pF, couples csd swing to gate} 2540 -510 0 0 0.25 0.25 {}
 N 220 -730 220 -750 {lab=outp}
@@ -50,8 +50,8 @@ C {lab_pin.sym} 1320 -650 3 0 {name=l7 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1340 -700 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -700 0 0 {name=M3
 l=1u
-w=140u
-ng=14
+w=160u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 200 -550 1 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 -450 3 0 {name=l12 sig_type=std_logic lab=outp}
 C {sg13g2_pr/rppd.sym} 200 -500 0 0 {name=Rcg
 w=2u
-l=1.34u
+l=1.26u
 model=rppd
 body=vss
 spiceprefix=X

@@ -11,7 +11,7 @@ T {145 x 1.72u, narrow to keep csd cap and phase low} 340 -510 0 0 0.25 0.25 {}
 T {~50 ohm, de-Qs cascode gate} 1440 -510 0 0 0.25 0.25 {}
 T {~2 pF, local AC ground} 2540 -510 0 0 0.25 0.25 {}
 T {~89 ohm load, A near 3.9; its 0.50 V drop at ff_hot_low sets the stack margins} 340 -310 0 0 0.25 0.25 {}
-T {~196 ohm, CS output pole = CG output pole} 1440 -310 0 0 0.25 0.25 {}
+T {~174 ohm, CS output pole = CG output pole with the extracted wires} 1440 -310 0 0 0.25 0.25 {}
 N 200 -730 200 -750 {lab=rfin}
 N 200 -670 200 -650 {lab=g2}
 N 1300 -730 1300 -750 {lab=vb_cs}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 1300 -350 1 0 {name=l19 sig_type=std_logic lab=csd}
 C {lab_pin.sym} 1300 -250 3 0 {name=l20 sig_type=std_logic lab=outn}
 C {sg13g2_pr/rppd.sym} 1300 -300 0 0 {name=Rc
 w=2u
-l=1.24u
+l=1.10u
 model=rppd
 body=vss
 spiceprefix=X

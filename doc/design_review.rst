@@ -149,3 +149,65 @@ the plan and the bench, row or run that covers it.
      - The func bench prints ``settle_us`` at every corner, and the power-up
        measurement fails where the current has not settled before the last
        tenth of the idle window.
+
+Review of the release
+---------------------
+
+The released core was run from a clean clone, its benches were run on cases
+outside the specification's text, its extracted netlists and layout script
+were read, and small slips were planted in the project's own measurement
+code. The findings that the redrawn core answers are below. Findings on the
+reference's spread, the bias loops, the model and the datasheet are answered
+by later work and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The drawn core was matched in name only: every device in its own
+       ring, M1's replica 225 um from M1, the PMOS mirrors 60 to 180 um
+       apart, outp with 27.1 fF of wire against 7.7 fF on outn, csd with
+       124.9 fF, and the nominal imbalance doubled to 0.44 to 0.52 dB. The
+       core took 83,183 um2.
+     - costs imbalance margin, mismatch unguarded
+     - Matched groups on shared rings with end dummies, the PMOS mirrors as
+       one array, drains and sources strapped at opposite ends of the
+       fingers, outn's track lengthened to match outp, ports on the edges.
+     - Rows ``net_balance`` and ``csd_wire`` (bench ``net``),
+       ``imbalance_nominal`` at every corner, and ``area`` of
+       signoff/cowbalo_lna.toml (at most 40,000 um2).
+   * - 15
+     - S11 rested on how the device capacitance is counted: -9.01 dB at tt
+       with pre_layout=1 and -8.54 dB on Magic's flat netlist, against
+       -11.82 dB signed off.
+     - blocks S11 in a plausible view
+     - Shorter wires on rfin and g2; the kit's conventions studied in the
+       design notes (device capacitance in the extracted core), which leave
+       both open.
+     - Rows ``cons_s11`` and ``cons_gain`` at every corner (bench ``cons``)
+       and ``flat_s11`` and ``flat_gain`` at tt (bench ``flat``).
+       ``cons_s11`` is still missed at ss_hot and listed in signoff/pending.
+   * - 18
+     - Slips planted in the project's measurement code went uncaught, among
+       them a finger merge that ignores device width.
+     - tests that cannot fail
+     - The merge keys on width, and its test merges two fingers that differ
+       only in width, which must stay apart.
+     - ``tests/test_merge_fingers.py``. The other slips of this finding (the
+       two-tone reader's worse side, the gain window's band edges and the
+       model's path signs) are not covered yet.
+   * - 19
+     - Documents disagreed with the design: the README's "mostly
+       capacitors" for an empty core, the reason given for the finger merge,
+       this table's R_c fault called unbuilt, the bias note saying nothing
+       was drawn, and wire-load stubs left in the schematics.
+     - misleads the next designer
+     - Each corrected where it stood, the stubs removed.
+     - Read again at the next review. The comments on Mpc, Rsil and the
+       replica loop are not corrected yet.

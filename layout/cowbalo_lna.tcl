@@ -238,7 +238,11 @@ proc mos_risers {inst gate drain source {sides {left left middle}}} {
                 right { set x [free_x $net [expr {$right - 0.3}] $y -0.5] }
                 middle { set x [free_x $net $xg $y] }
             }
-            if {$x > $right || $x < $left} { error "no free x for the riser of $net on $inst" }
+            if {$x > $right || $x < $left} {
+                # Every place along the strap is taken: the riser goes just
+                # beside the device, where its stub clears the neighbour.
+                set x [gap_riser $inst $net [expr {$x > $right ? $right : $left}] $y [expr {$x > $right ? 1 : -1}]]
+            }
             set x0 [expr {$role eq "gate" ? $xg : min(max($x, $left), $right)}]
             rect m3 [expr {min($x, $x0) - 0.2}] [expr {$y - 0.2}] [expr {max($x, $x0) + 0.2}] [expr {$y + 0.2}]
             riser $net $x $y
@@ -477,7 +481,7 @@ row_device xrs3 rppd 1.5 1.5 w 8.0 l 1.0 {*}$rppd
 # one ring with dummies at both ends of each strip
 set tail_x [expr {$next_x + 1.0}]
 set next_x $tail_x
-foreach {inst fingers gap} {xm3dummy1 1 0.6 xm3a 7 1.5 xmtd 2 1.5 xm3b 7 0.6 xm3dummy2 1 0.6} {
+foreach {inst fingers gap} {xm3dummy1 1 0.6 xm3a 8 2.5 xmtd 2 1.5 xm3b 8 0.6 xm3dummy2 1 0.6} {
     row_device $inst sg13_lv_nmos 1.5 $gap w 10 l 1.0 nf $fingers {*}$mos diffcov 50 viasrc -40 viadrn +40
 }
 set next_x [expr {$next_x + 0.8}]
@@ -491,12 +495,12 @@ ring tail vss p {xm3dummy1 xm3a xmtd xm3b xm3dummy2 xm1dummy1 xm1r xm1 xm1dummy2
 # at each end, then M4's gate resistor beside the cascode group
 set next_x [expr {[lindex $::bbox(tail) 2] + 1.5}]
 row_device xrb1 rppd 1.5 1.5 w 0.5 l 19 {*}$rppd
-row_device xrdummy1 rppd 1.5 1.2 w 2.0 l 1.34 {*}$rppd
-row_device xrcg rppd 1.5 1.2 w 2.0 l 1.34 {*}$rppd
-row_device xrc rppd 1.5 1.2 w 2.0 l 1.24 {*}$rppd
+row_device xrdummy1 rppd 1.5 1.2 w 2.0 l 1.26 {*}$rppd
+row_device xrcg rppd 1.5 1.2 w 2.0 l 1.26 {*}$rppd
+row_device xrc rppd 1.5 1.2 w 2.0 l 1.10 {*}$rppd
 row_device xrcs rppd 1.5 1.2 w 4.0 l 1.1 {*}$rppd
 row_device xra rppd 1.5 1.2 w 0.5 l 7.5 {*}$rppd
-row_device xrdummy2 rppd 1.5 2.0 w 2.0 l 1.24 {*}$rppd
+row_device xrdummy2 rppd 1.5 2.0 w 2.0 l 1.10 {*}$rppd
 row_device xrb2 rppd 1.5 1.5 w 0.5 l 9.5 {*}$rppd
 row_device xrg rppd 1.5 2.0 w 4.0 l 0.5 {*}$rppd
 
@@ -710,7 +714,7 @@ riser vss_top $xt $yt
 # {drain source gate}.
 array set sides {
     xm2a {left left left}  xm2b {left right left}  xm4 {left left left}
-    xm1 {right left left}  xm3a {right left middle}  xm3b {left left middle}
+    xm1 {right left left}  xm3a {right left middle}  xm3b {left left middle}  xmfa {left left left}
 }
 foreach {inst gate drain source} $transistors {
     set side [expr {[info exists sides($inst)] ? $sides($inst) : {left left middle}}]
