@@ -828,12 +828,12 @@ S11 in the conservative view
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The conservative view (every MOS of the extracted core with pre_layout=1,
-``signoff sim signoff/cowbalo.toml cons``) misses S11 at ss_hot. S11 is
-worst at 2.5 GHz in this view (-18.3 dB at 0.4 GHz and -8.85 dB at 2.5 GHz
-at ss_hot, from the cons deck rerun with points added), so the input is
-capacitance limited. With a real part of 50 ohm, -9 dB at 2.5 GHz allows
-about 0.97 pF at rfin, and pre_layout=1 adds about 180 fF of M2's gate
-capacitance through C_in (see the note above).
+``signoff sim signoff/cowbalo.toml cons``) missed S11 at ss_hot on the
+redrawn core. S11 is worst at 2.5 GHz in this view (-18.3 dB at 0.4 GHz and
+-8.85 dB at 2.5 GHz at ss_hot, from the cons deck rerun with points added).
+We first took the input as capacitance limited. With a real part of 50 ohm,
+-9 dB at 2.5 GHz allows about 0.97 pF at rfin, and pre_layout=1 adds about
+180 fF of M2's gate capacitance through C_in (see the note above).
 
 Three attempts on the layout, each run with ``signoff sim
 signoff/cowbalo.toml cons --corner ss_hot`` on the extracted core:
@@ -850,21 +850,44 @@ A smaller C_in (52 um, 2.7 pF) was also run: -8.80 dB, because the CS gain
 and with it the boost fell, and the gain fell by 0.25 dB at ss_hot. It was
 not kept. Of g2's 100 fF, about 30 fF is C_in's own bottom plate over the
 substrate and about 20 fF M2's gate contacts and poly, so the wires that are
-left are worth about 0.1 dB. The next lever is the circuit: the input
-capacitance of M3's drain and M2's gate, or a boost that sets the real part
-of the input somewhat below 50 ohm, which lowers S11 at 2.5 GHz at the cost
-of the low band's margin. Row cons_s11 stays pending at ss_hot with
--8.85 dB.
+left are worth about 0.1 dB.
 
-R_c kept at 1.24 um
-^^^^^^^^^^^^^^^^^^^
+The admittance at the board node, read from the cons deck at ss_hot with
+points added, settled it. Normalised to 1/50 ohm it was 0.83 + j0.14 at
+0.4 GHz, 0.80 + j0.21 at 1 GHz and 0.68 + j0.55 at 2.5 GHz, so the input
+conductance gm1 (1 + A) sat well below 1/50 ohm and fell further toward the
+band edge. For a susceptance of 0.55 the conductance that gives the least
+reflection is about 1.14, so a larger gm1 (1 + A) helps S11 at 2.5 GHz more
+than any capacitance that is left to remove.
 
-On the redrawn core the ac bench without mismatch gives an imbalance of 0.19
-to 0.27 dB and a phase error of 2.8 to 4.4 degrees over the five corners
-(``signoff sim signoff/cowbalo.toml ac --samples 0``, extracted). With R_c at
-1.14 um the phase error fell to 2.3 to 3.3 degrees but the imbalance rose to
-0.34 to 0.40 dB, over the 0.3 dB of row imbalance_nominal, so R_c stays at
-1.24 um.
+4. The tail raised from seven to eight units (M3 at 16 fingers, Rs3 kept at
+   Rtd over seven, about 7.7 units of current), with R_CG and R_c
+   re-centred on the extracted core (below). S11 in the conservative view
+   is -9.54 dB at ss_hot, -9.82 dB at ss_cold and -10.49 dB at tt, and on
+   the flat netlist -9.88 dB at tt (``signoff sim`` of cons and flat,
+   extracted). The noise figure stays at 4.05 dB at ss_hot and the IIP3
+   moves from -5.59 to -5.83 dBm at ff_cold (``signoff sim`` of noise and
+   twotone, extracted).
+
+R_CG and R_c re-centred on the extracted core
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+On the redrawn core with the seven-unit tail, the ac bench without mismatch
+gave an imbalance of 0.19 to 0.27 dB and a phase error of 2.8 to 4.4
+degrees over the five corners (``signoff sim signoff/cowbalo.toml ac
+--samples 0``, extracted). With R_c at 1.14 um the phase error fell to 2.3
+to 3.3 degrees but the imbalance rose to 0.34 to 0.40 dB.
+
+With the eight-unit tail the sign of the low-frequency balance differs
+between the views. On the schematic a shorter R_CG lowered the imbalance
+(0.09 to 0.14 dB with R_CG at 1.20 um and R_c at 1.10 um), but on the
+extracted core the same values gave 0.33 to 0.39 dB. On the extracted core
+R_CG at 1.16, 1.20 and 1.26 um (R_c at 1.10 um) gave 0.51 to 0.56, 0.33 to
+0.39 and 0.11 to 0.18 dB, and the phase error 3.5 to 5.1, 3.1 to 4.6 and 2.5
+to 4.0 degrees (1.16 um run at tt, ss_hot and ff_cold only, the others at
+all five corners).
+R_CG is 1.26 um (about 197 ohm) and R_c 1.10 um (about 174 ohm), with the
+array's dummies at the same lengths.
 
 Extraction stalled on shorted nets
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^

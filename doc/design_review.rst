@@ -187,12 +187,13 @@ by later work and are not in this table yet.
        with pre_layout=1 and -8.54 dB on Magic's flat netlist, against
        -11.82 dB signed off.
      - blocks S11 in a plausible view
-     - Shorter wires on rfin and g2; the kit's conventions studied in the
+     - Shorter wires on rfin and g2, then a tail of eight units, which
+       brings the input conductance toward 1/50 ohm at the band edge, with
+       R_CG and R_c re-centred. The kit's conventions are studied in the
        design notes (device capacitance in the extracted core), which leave
        both open.
      - Rows ``cons_s11`` and ``cons_gain`` at every corner (bench ``cons``)
        and ``flat_s11`` and ``flat_gain`` at tt (bench ``flat``).
-       ``cons_s11`` is still missed at ss_hot and listed in signoff/pending.
    * - 18
      - Slips planted in the project's measurement code went uncaught, among
        them a finger merge that ignores device width.

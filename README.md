@@ -156,13 +156,9 @@ Extracted core with the mixer's schematic, from signoff run signoff/cowbalo.toml
 Both tables are written by `make readme` through `benches/tables.py`, from the
 values.csv files that signoff writes. The crossings (doc/crossings.rst) and
 the longer mismatch run (doc/mismatch.rst) are run outside CI and recorded.
-Without mismatch the extracted core's imbalance is 0.19 to 0.27 dB over the
-five corners (row imbalance_nominal, at most 0.3 dB), from
-`signoff sim signoff/cowbalo.toml ac --samples 0` on the redrawn core. The
-project rows on the drawn core (net budgets, the conservative and flat device
-views, the nominal imbalance and the core's area) are in the extracted table.
-Row cons_s11 is missed at ss_hot and stands in signoff/pending, with its three
-attempts in the design notes.
+The project rows on the drawn core (net budgets, the conservative and flat
+device views and the nominal imbalance) are in the extracted table, and the
+core's area row is judged by signoff/cowbalo_lna.toml.
 
 ## Benches and what checks them
 
