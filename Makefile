@@ -95,11 +95,14 @@ mismatch: netlists
 # README RESULTS
 # Both tables of the README are generated from the values that signoff writes:
 # every bench run on the schematics here, and the last sign-off run of
-# signoff/cowbalo.toml (make check), which simulates the extracted core.
+# signoff/cowbalo.toml (make check), which simulates the extracted core. A row
+# missed on the schematic (signoff sim exits 1) shows as missed in its table,
+# since the project's rows judge the extracted core; any other failure stops.
 readme: netlists
 	@test -s build/signoff/cowbalo/spec/values.csv || { echo "readme: run make check first"; exit 1; }
 	@for bench in $(CIRCUIT_BENCHES); do \
-	  signoff sim signoff/cowbalo.toml $$bench --schematic -j $(JOBS) >/dev/null || exit 1; \
+	  signoff sim signoff/cowbalo.toml $$bench --schematic -j $(JOBS) >/dev/null; \
+	  [ $$? -le 1 ] || exit 1; \
 	  cp build/signoff/cowbalo.sim.$$bench/spec/values.csv build/schematic.$$bench.csv || exit 1; \
 	done
 	python3 benches/tables.py signoff --values $(CIRCUIT_BENCHES:%=build/schematic.%.csv) --corners $(CORNERS) \

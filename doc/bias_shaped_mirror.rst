@@ -100,7 +100,9 @@ The stages were resized with the bias:
 - M1 7 x 5 um (was 7 x 3 um). More gm1 per current raises the input
   conductance and lowers Vgs1, so vb_cg stays below vdd at ss_cold.
 - M3 14 x 10u/1u over 41 ohm (was 7 fingers 2 um long), saturated by
-  construction since its Vds equals the unit diode's.
+  construction since its Vds equals the unit diode's. The redrawn core
+  raised it to 16 fingers over the same resistor and re-centred R_CG and
+  R_c (design notes, S11 in the conservative view).
 - M2 145 x 3.2 um (was 100) at 5.0 mA, gm/Id 11.4 /V at ss_hot_bcs; M4
   145 x 1.72 um.
 - R_CG 210 ohm, R_CS 89 ohm, R_c 196 ohm (rppd), re-centred so that the

@@ -69,9 +69,9 @@ From the operating point of the ac bench in signoff run signoff/cowbalo.toml (ma
      - Status
    * - ac.dc_rfin_v
      - printed
+     - 0.33
      - 0.34
-     - 0.35
-     - 0.39
+     - 0.38
      - 0.33
      - 0.36
      - printed
@@ -81,7 +81,7 @@ From the operating point of the ac bench in signoff run signoff/cowbalo.toml (ma
      - 1.01
      - 1.02
      - 1.25
-     - 1.01
+     - 1.00
      - printed
    * - ac.dc_outn_v
      - printed
@@ -109,11 +109,11 @@ From the operating point of the ac bench in signoff run signoff/cowbalo.toml (ma
      - printed
    * - ac.supply_ma
      - printed
-     - 5.55
-     - 5.01
-     - 4.23
-     - 6.11
-     - 6.53
+     - 5.59
+     - 5.05
+     - 4.26
+     - 6.15
+     - 6.58
      - printed
 
 .. end dc_levels
@@ -163,80 +163,80 @@ From the model bench in signoff run signoff/cowbalo.toml (make check), written b
      - 0.00
      - 0.00
      - 0.00
-     - 0.01
-     - 0.01
+     - 0.00
+     - 0.00
      - met
    * - model.model_gain_db
      - printed
-     - 16.26
-     - 15.98
-     - 16.48
-     - 16.63
-     - 15.89
+     - 16.56
+     - 16.28
+     - 16.77
+     - 16.93
+     - 16.20
      - printed
    * - model.transistor_gain_db
      - printed
-     - 16.26
-     - 15.98
-     - 16.48
-     - 16.62
-     - 15.88
+     - 16.56
+     - 16.28
+     - 16.77
+     - 16.93
+     - 16.20
      - printed
    * - model.model_band_gain_db
      - printed
-     - 14.76
-     - 14.23
-     - 14.77
-     - 15.34
-     - 14.54
+     - 15.21
+     - 14.70
+     - 15.21
+     - 15.76
+     - 14.99
      - printed
    * - model.model_imbalance_db
      - printed
-     - 0.45
-     - 0.42
-     - 0.49
-     - 0.47
-     - 0.44
+     - 0.14
+     - 0.21
+     - 0.17
+     - 0.17
+     - 0.13
      - printed
    * - model.model_phase_error_deg
      - printed
-     - 2.36
-     - 3.17
-     - 2.06
-     - 1.29
-     - 2.75
+     - 3.61
+     - 4.57
+     - 3.63
+     - 2.73
+     - 3.93
      - printed
    * - model.model_nf_db
      - printed
-     - 3.58
-     - 4.12
-     - 2.99
+     - 3.54
+     - 4.06
      - 2.95
-     - 4.08
+     - 2.92
+     - 4.03
      - printed
    * - model.model_iip3_dbm
      - printed
-     - -5.38
-     - -5.09
-     - -5.18
-     - -5.97
-     - -4.53
+     - -5.55
+     - -5.06
+     - -5.72
+     - -6.22
+     - -4.24
      - printed
    * - model.fit_iip3_dbm
      - printed
-     - -5.12
-     - -4.82
-     - -4.91
-     - -5.71
-     - -4.31
+     - -5.30
+     - -4.81
+     - -5.45
+     - -5.97
+     - -4.05
      - printed
    * - model.fit_im3_drift_db
      - printed
+     - 0.17
+     - 0.17
+     - 0.19
+     - 0.18
      - 0.12
-     - 0.49
-     - 0.35
-     - 0.14
-     - 0.14
      - printed
 
 .. end model
@@ -263,79 +263,79 @@ Schematic, from signoff sim signoff/cowbalo.toml BENCH --schematic for every ben
    * - gain
      - at least 13
      - schematic
-     - 15.20
-     - 14.71
-     - 15.22
-     - 15.72
-     - 14.95
+     - 15.43
+     - 14.94
+     - 15.45
+     - 15.94
+     - 15.18
      - met
    * - s11
      - at most -9
      - schematic
-     - -11.95
-     - -10.89
-     - -11.26
-     - -12.74
-     - -12.58
+     - -12.78
+     - -11.76
+     - -12.15
+     - -13.34
+     - -13.35
      - met
    * - nf
      - at most 4.5
      - schematic
      - 3.56
      - 4.08
-     - 2.97
-     - 2.94
-     - 4.05
+     - 2.98
+     - 2.96
+     - 4.06
      - met
    * - imbalance
      - at most 1
      - schematic
-     - 0.55
-     - 0.63
-     - 0.62
-     - 0.55
-     - 0.53
+     - 0.67
+     - 0.75
+     - 0.74
+     - 0.68
+     - 0.67
      - met
    * - phase
      - at most 6
      - schematic
-     - 3.31
-     - 4.05
-     - 3.12
-     - 2.65
-     - 3.67
+     - 3.01
+     - 3.72
+     - 2.83
+     - 2.49
+     - 3.39
      - met
    * - iip3
      - at least -10
      - schematic
-     - -5.02
-     - -4.64
-     - -4.32
-     - -5.60
-     - -4.50
+     - -5.19
+     - -4.79
+     - -5.10
+     - -5.77
+     - -4.27
      - met
    * - power
      - at most 12
      - schematic
-     - 6.89
-     - 5.97
+     - 6.93
+     - 6.01
      - n/a
-     - 8.09
-     - 7.80
+     - 8.14
+     - 7.85
      - met
    * - loop_pm
      - at least 45
      - schematic
-     - 77.91
-     - 79.56
-     - 76.19
-     - 76.21
-     - 80.67
+     - 78.02
+     - 79.63
+     - 76.27
+     - 76.34
+     - 80.74
      - met
    * - function_tt
      - at least 13
      - schematic
-     - 16.49
+     - 16.68
      - n/a
      - n/a
      - n/a
@@ -344,11 +344,11 @@ Schematic, from signoff sim signoff/cowbalo.toml BENCH --schematic for every ben
    * - function
      - at least 13
      - schematic
-     - 16.49
-     - 16.21
-     - 16.69
-     - 16.84
-     - 16.11
+     - 16.68
+     - 16.39
+     - 16.88
+     - 17.03
+     - 16.30
      - met
    * - model
      - at most 0.5
@@ -362,21 +362,30 @@ Schematic, from signoff sim signoff/cowbalo.toml BENCH --schematic for every ben
    * - iip3_stretch
      - at least -5
      - schematic
-     - -5.02
-     - -4.64
-     - -4.32
-     - -5.60
-     - -4.50
-     - missed (stretch) at tt, ff_cold
+     - -5.19
+     - -4.79
+     - -5.10
+     - -5.77
+     - -4.27
+     - missed (stretch) at tt, ss_cold, ff_cold
    * - nf_stretch
      - at most 3.5
      - schematic
      - 3.56
      - 4.08
-     - 2.97
-     - 2.94
-     - 4.05
+     - 2.98
+     - 2.96
+     - 4.06
      - missed (stretch) at tt, ss_hot, ss_hot_bcs
+   * - imbalance_nominal
+     - at most 0.3
+     - schematic
+     - 0.35
+     - 0.42
+     - 0.39
+     - 0.36
+     - 0.37
+     - missed at tt, ss_hot, ss_cold, ff_cold, ss_hot_bcs
 
 .. end schematic
 
@@ -402,79 +411,79 @@ Extracted core with the mixer's schematic, from signoff run signoff/cowbalo.toml
    * - gain
      - at least 13
      - extracted core
-     - 14.79
-     - 14.24
-     - 14.78
-     - 15.37
-     - 14.56
+     - 15.23
+     - 14.73
+     - 15.24
+     - 15.79
+     - 15.02
      - met
    * - s11
      - at most -9
      - extracted core
-     - -11.82
-     - -10.43
-     - -11.00
-     - -13.18
-     - -12.46
+     - -13.87
+     - -12.48
+     - -13.14
+     - -14.80
+     - -14.44
      - met
    * - nf
      - at most 4.5
      - extracted core
-     - 3.58
-     - 4.12
-     - 2.99
+     - 3.53
+     - 4.05
      - 2.94
-     - 4.07
+     - 2.91
+     - 4.02
      - met
    * - imbalance
      - at most 1
      - extracted core
-     - 0.68
-     - 0.67
-     - 0.73
-     - 0.66
-     - 0.66
+     - 0.38
+     - 0.44
+     - 0.53
+     - 0.44
+     - 0.30
      - met
    * - phase
      - at most 6
      - extracted core
-     - 2.00
-     - 2.79
-     - 1.73
-     - 2.30
-     - 2.60
+     - 3.69
+     - 4.51
+     - 3.63
+     - 2.97
+     - 4.03
      - met
    * - iip3
      - at least -10
      - extracted core
-     - -4.91
-     - -4.44
+     - -5.15
+     - -4.61
+     - -5.03
+     - -5.83
      - -4.12
-     - -5.54
-     - -4.34
      - met
    * - power
      - at most 12
      - extracted core
-     - 6.66
-     - 5.80
+     - 6.70
+     - 5.83
      - n/a
-     - 7.79
-     - 7.51
+     - 7.84
+     - 7.56
      - met
    * - loop_pm
      - at least 45
      - extracted core
-     - 78.97
-     - 80.64
-     - 77.14
-     - 77.10
-     - 81.93
+     - 78.46
+     - 80.13
+     - 76.66
+     - 76.59
+     - 81.30
      - met
    * - function_tt
      - at least 13
      - extracted core
-     - 16.26
+     - 16.56
      - n/a
      - n/a
      - n/a
@@ -483,11 +492,11 @@ Extracted core with the mixer's schematic, from signoff run signoff/cowbalo.toml
    * - function
      - at least 13
      - extracted core
-     - 16.26
-     - 15.98
-     - 16.48
-     - 16.62
-     - 15.88
+     - 16.56
+     - 16.28
+     - 16.77
+     - 16.93
+     - 16.20
      - met
    * - model
      - at most 0.5
@@ -495,27 +504,90 @@ Extracted core with the mixer's schematic, from signoff run signoff/cowbalo.toml
      - 0.00
      - 0.00
      - 0.00
-     - 0.01
-     - 0.01
+     - 0.00
+     - 0.00
      - met
    * - iip3_stretch
      - at least -5
      - extracted core
-     - -4.91
-     - -4.44
+     - -5.15
+     - -4.61
+     - -5.03
+     - -5.83
      - -4.12
-     - -5.54
-     - -4.34
-     - missed (stretch) at ff_cold
+     - missed (stretch) at tt, ss_cold, ff_cold
    * - nf_stretch
      - at most 3.5
      - extracted core
-     - 3.58
-     - 4.12
-     - 2.99
+     - 3.53
+     - 4.05
      - 2.94
-     - 4.07
+     - 2.91
+     - 4.02
      - missed (stretch) at tt, ss_hot, ss_hot_bcs
+   * - net_balance
+     - at most 10
+     - extracted core
+     - 7.60
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - met
+   * - csd_wire
+     - at most 60
+     - extracted core
+     - 58.05
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - met
+   * - imbalance_nominal
+     - at most 0.3
+     - extracted core
+     - 0.14
+     - 0.18
+     - 0.15
+     - 0.14
+     - 0.11
+     - met
+   * - cons_s11
+     - at most -9
+     - extracted core
+     - -10.49
+     - -9.54
+     - -9.82
+     - -11.35
+     - -11.13
+     - met
+   * - cons_gain
+     - at least 13
+     - extracted core
+     - 14.46
+     - 13.96
+     - 14.46
+     - 14.97
+     - 14.24
+     - met
+   * - flat_s11
+     - at most -9
+     - extracted core
+     - -9.88
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - met
+   * - flat_gain
+     - at least 13
+     - extracted core
+     - 14.25
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - met
 
 .. end extracted
 
@@ -557,6 +629,6 @@ Area in um2 from the LVS of signoff run signoff/cowbalo_lna.toml (make check), w
    * - Figure
      - Value
    * - cowbalo_lna.area_um2
-     - 83183
+     - 38700.6
 
 .. end layout

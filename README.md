@@ -118,19 +118,20 @@ Schematic, with no estimated wire loads since the core is drawn, from signoff si
 
 | Row | Limit | View | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs | Status |
 |---|---|---|---|---|---|---|---|---|
-| gain | at least 13 | schematic | 15.20 | 14.71 | 15.22 | 15.72 | 14.95 | met |
-| s11 | at most -9 | schematic | -11.95 | -10.89 | -11.26 | -12.74 | -12.58 | met |
-| nf | at most 4.5 | schematic | 3.56 | 4.08 | 2.97 | 2.94 | 4.05 | met |
-| imbalance | at most 1 | schematic | 0.55 | 0.63 | 0.62 | 0.55 | 0.53 | met |
-| phase | at most 6 | schematic | 3.31 | 4.05 | 3.12 | 2.65 | 3.67 | met |
-| iip3 | at least -10 | schematic | -5.02 | -4.64 | -4.32 | -5.60 | -4.50 | met |
-| power | at most 12 | schematic | 6.89 | 5.97 | n/a | 8.09 | 7.80 | met |
-| loop_pm | at least 45 | schematic | 77.91 | 79.56 | 76.19 | 76.21 | 80.67 | met |
-| function_tt | at least 13 | schematic | 16.49 | n/a | n/a | n/a | n/a | met |
-| function | at least 13 | schematic | 16.49 | 16.21 | 16.69 | 16.84 | 16.11 | met |
+| gain | at least 13 | schematic | 15.43 | 14.94 | 15.45 | 15.94 | 15.18 | met |
+| s11 | at most -9 | schematic | -12.78 | -11.76 | -12.15 | -13.34 | -13.35 | met |
+| nf | at most 4.5 | schematic | 3.56 | 4.08 | 2.98 | 2.96 | 4.06 | met |
+| imbalance | at most 1 | schematic | 0.67 | 0.75 | 0.74 | 0.68 | 0.67 | met |
+| phase | at most 6 | schematic | 3.01 | 3.72 | 2.83 | 2.49 | 3.39 | met |
+| iip3 | at least -10 | schematic | -5.19 | -4.79 | -5.10 | -5.77 | -4.27 | met |
+| power | at most 12 | schematic | 6.93 | 6.01 | n/a | 8.14 | 7.85 | met |
+| loop_pm | at least 45 | schematic | 78.02 | 79.63 | 76.27 | 76.34 | 80.74 | met |
+| function_tt | at least 13 | schematic | 16.68 | n/a | n/a | n/a | n/a | met |
+| function | at least 13 | schematic | 16.68 | 16.39 | 16.88 | 17.03 | 16.30 | met |
 | model | at most 0.5 | schematic | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | met |
-| iip3_stretch | at least -5 | schematic | -5.02 | -4.64 | -4.32 | -5.60 | -4.50 | missed (stretch) at tt, ff_cold |
-| nf_stretch | at most 3.5 | schematic | 3.56 | 4.08 | 2.97 | 2.94 | 4.05 | missed (stretch) at tt, ss_hot, ss_hot_bcs |
+| iip3_stretch | at least -5 | schematic | -5.19 | -4.79 | -5.10 | -5.77 | -4.27 | missed (stretch) at tt, ss_cold, ff_cold |
+| nf_stretch | at most 3.5 | schematic | 3.56 | 4.08 | 2.98 | 2.96 | 4.06 | missed (stretch) at tt, ss_hot, ss_hot_bcs |
+| imbalance_nominal | at most 0.3 | schematic | 0.35 | 0.42 | 0.39 | 0.36 | 0.37 | missed at tt, ss_hot, ss_cold, ff_cold, ss_hot_bcs |
 <!-- end schematic -->
 
 <!-- begin extracted -->
@@ -138,19 +139,26 @@ Extracted core with the mixer's schematic, from signoff run signoff/cowbalo.toml
 
 | Row | Limit | View | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs | Status |
 |---|---|---|---|---|---|---|---|---|
-| gain | at least 13 | extracted core | 14.79 | 14.24 | 14.78 | 15.37 | 14.56 | met |
-| s11 | at most -9 | extracted core | -11.82 | -10.43 | -11.00 | -13.18 | -12.46 | met |
-| nf | at most 4.5 | extracted core | 3.58 | 4.12 | 2.99 | 2.94 | 4.07 | met |
-| imbalance | at most 1 | extracted core | 0.68 | 0.67 | 0.73 | 0.66 | 0.66 | met |
-| phase | at most 6 | extracted core | 2.00 | 2.79 | 1.73 | 2.30 | 2.60 | met |
-| iip3 | at least -10 | extracted core | -4.91 | -4.44 | -4.12 | -5.54 | -4.34 | met |
-| power | at most 12 | extracted core | 6.66 | 5.80 | n/a | 7.79 | 7.51 | met |
-| loop_pm | at least 45 | extracted core | 78.97 | 80.64 | 77.14 | 77.10 | 81.93 | met |
-| function_tt | at least 13 | extracted core | 16.26 | n/a | n/a | n/a | n/a | met |
-| function | at least 13 | extracted core | 16.26 | 15.98 | 16.48 | 16.62 | 15.88 | met |
-| model | at most 0.5 | extracted core | 0.00 | 0.00 | 0.00 | 0.01 | 0.01 | met |
-| iip3_stretch | at least -5 | extracted core | -4.91 | -4.44 | -4.12 | -5.54 | -4.34 | missed (stretch) at ff_cold |
-| nf_stretch | at most 3.5 | extracted core | 3.58 | 4.12 | 2.99 | 2.94 | 4.07 | missed (stretch) at tt, ss_hot, ss_hot_bcs |
+| gain | at least 13 | extracted core | 15.23 | 14.73 | 15.24 | 15.79 | 15.02 | met |
+| s11 | at most -9 | extracted core | -13.87 | -12.48 | -13.14 | -14.80 | -14.44 | met |
+| nf | at most 4.5 | extracted core | 3.53 | 4.05 | 2.94 | 2.91 | 4.02 | met |
+| imbalance | at most 1 | extracted core | 0.38 | 0.44 | 0.53 | 0.44 | 0.30 | met |
+| phase | at most 6 | extracted core | 3.69 | 4.51 | 3.63 | 2.97 | 4.03 | met |
+| iip3 | at least -10 | extracted core | -5.15 | -4.61 | -5.03 | -5.83 | -4.12 | met |
+| power | at most 12 | extracted core | 6.70 | 5.83 | n/a | 7.84 | 7.56 | met |
+| loop_pm | at least 45 | extracted core | 78.46 | 80.13 | 76.66 | 76.59 | 81.30 | met |
+| function_tt | at least 13 | extracted core | 16.56 | n/a | n/a | n/a | n/a | met |
+| function | at least 13 | extracted core | 16.56 | 16.28 | 16.77 | 16.93 | 16.20 | met |
+| model | at most 0.5 | extracted core | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | met |
+| iip3_stretch | at least -5 | extracted core | -5.15 | -4.61 | -5.03 | -5.83 | -4.12 | missed (stretch) at tt, ss_cold, ff_cold |
+| nf_stretch | at most 3.5 | extracted core | 3.53 | 4.05 | 2.94 | 2.91 | 4.02 | missed (stretch) at tt, ss_hot, ss_hot_bcs |
+| net_balance | at most 10 | extracted core | 7.60 | n/a | n/a | n/a | n/a | met |
+| csd_wire | at most 60 | extracted core | 58.05 | n/a | n/a | n/a | n/a | met |
+| imbalance_nominal | at most 0.3 | extracted core | 0.14 | 0.18 | 0.15 | 0.14 | 0.11 | met |
+| cons_s11 | at most -9 | extracted core | -10.49 | -9.54 | -9.82 | -11.35 | -11.13 | met |
+| cons_gain | at least 13 | extracted core | 14.46 | 13.96 | 14.46 | 14.97 | 14.24 | met |
+| flat_s11 | at most -9 | extracted core | -9.88 | n/a | n/a | n/a | n/a | met |
+| flat_gain | at least 13 | extracted core | 14.25 | n/a | n/a | n/a | n/a | met |
 <!-- end extracted -->
 
 Both tables are written by `make readme` through `benches/tables.py`, from the
@@ -158,7 +166,10 @@ values.csv files that signoff writes. The crossings (doc/crossings.rst) and
 the longer mismatch run (doc/mismatch.rst) are run outside CI and recorded.
 The project rows on the drawn core (net budgets, the conservative and flat
 device views and the nominal imbalance) are in the extracted table, and the
-core's area row is judged by signoff/cowbalo_lna.toml.
+core's area row is judged by signoff/cowbalo_lna.toml. R_CG and R_c are
+centred on the extracted core, so the schematic, which lacks its wires, shows
+0.35 to 0.42 dB against the 0.3 dB of row imbalance_nominal, a row that
+judges the extracted core alone.
 
 ## Benches and what checks them
 
@@ -254,10 +265,10 @@ ones judged.
 | `make records` | the model's long records (`make record-iip3`, `record-blocker`, `record-sweeps`), written to doc/records.rst |
 | `make datasheet` | the tables of doc/datasheet.rst, from the last `make check` and the schematic runs of `make readme` |
 
-On this machine (8 cores), `.ci/run` took 11 min 9 s on a clean clone of
-9ddeff1 with an empty HOME, nearly all of it in `make check`: 6 min 17 s for
+On this machine (8 cores), `.ci/run` took 9 min 1 s on a clean clone of
+96124a9 with an empty HOME, nearly all of it in `make check`: 4 min 53 s for
 the rows of signoff/cowbalo.toml (mostly the two-tone, power-up and model
-benches of the extracted core) and 3 min 32 s for its two circuit faults, as
+benches of the extracted core) and 3 min 4 s for its two circuit faults, as
 signoff timed them. `make`, run after an earlier `.ci/run` at 2addb17
 with the netlists and the extraction already built, took 5 min 19 s, since it
 runs the benches one after another. `make datasheet` took 6 min 9 s, most of
