@@ -297,9 +297,9 @@ proc clear_of_devices {inst xa xb y} {
     }
 }
 
-# Tap on the lower left corner of a device's guard ring, clear of the bottom
-# gate contacts, up to Metal3
-proc ring_tap {inst} {
+# Tap on the lower left corner of a device's own guard ring, clear of the
+# bottom gate contacts, up to Metal3
+proc device_ring_tap {inst} {
     set x [expr {[lindex $::bbox($inst) 0] + 0.46}]
     set y [py $inst B]
     rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
@@ -352,8 +352,9 @@ proc cap_taps {inst upper lower x0 {bottom_inst ""}} {
     vias $x_top $yt 3 6 0.4
     riser $upper $x_top $yt
     set yb [expr {$y1 - 1.0}]
-    set x_bottom [free_x $lower [expr {$x_top + 2.5}] $yb]
-    if {$bottom_inst ne ""} {
+    if {$bottom_inst eq ""} {
+        set x_bottom [free_x $lower [expr {$x_top + 2.5}] $yb]
+    } else {
         foreach {x1 y1 x2 y2} $::bbox($bottom_inst) break
         set x_bottom [free_x $lower [expr {$x2 - 3.0}] $yb -0.5]
     }
@@ -670,11 +671,7 @@ foreach ring {tail cascode reference pmos} {
     riser $::ring_net($ring) {*}[ring_tap $ring]
 }
 foreach {inst net} {xmfc ncg xmfa ncas} {
-    set x [expr {[lindex $::bbox($inst) 0] + 0.46}]
-    set y [py $inst B]
-    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    vias $x $y 1 3 0.4
-    riser $net $x $y
+    riser $net {*}[device_ring_tap $inst]
 }
 
 # RESISTOR TERMINALS
