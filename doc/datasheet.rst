@@ -126,9 +126,12 @@ block: a PTAT current over an on-chip rppd resistor, sunk into ``ibias``,
 
     I = 50 uA (T / 300.15 K) (260 ohm / R_sheet,rppd),
 
-which is 50 uA at 27 C with typical rppd. The bias shapes its own law from
-it, so no other reference is needed. The benches make it this way at every
-corner (``iref_ua`` above).
+which is 50 uA at 27 C with typical rppd. R_sheet,rppd is the corner's sheet
+resistance at 27 C, so the benches' reference carries no temperature
+coefficient of rppd. The rows were run at this law exactly. With the reference
+10 % above it, the imbalance row fails at ss_cold with mismatch. The bias
+shapes its own law from it, so no other reference is needed. The benches make
+it this way at every corner (``iref_ua`` above).
 
 Results
 -------

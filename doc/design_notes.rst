@@ -764,7 +764,8 @@ Magic's wiring. The merged netlist with pre_layout=1 on every MOS is the
 conservative view, because it keeps the whole overlap and charge length that
 Magic does not return, and its S11 and gain rows are judged at every corner.
 Magic's flat netlist adds the full per-edge fringe on top and is held at tt
-as the bound. Both kinds of project rows stay.
+as the bound. At ss_hot it fails the S11 row, and with mismatch the phase row.
+Both kinds of project rows stay.
 
 The core redrawn as matched groups
 ----------------------------------

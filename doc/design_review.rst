@@ -212,3 +212,10 @@ by later work and are not in this table yet.
      - Each corrected where it stood, the stubs removed.
      - Read again at the next review. The comments on Mpc, Rsil and the
        replica loop are not corrected yet.
+   * - 20
+     - Documents claimed margin on Magic's per-finger netlist, which misses
+       S11 and phase at ss_hot, and gave the reference's law without its
+       accuracy.
+     - misleads an integrator
+     - Both stated where a reader looks.
+     - Read again at the next review.

@@ -99,8 +99,9 @@ cfrw by ng, so a merged device carries 1/ng of the fringe of its fingers
 written one by one. Which count is physical, and whether the share of the gate
 capacitance that the extraction's pre_layout=0 removes should come back, is
 not settled (design notes, device capacitance in the extracted core). Project
-rows on Magic's own netlist at tt and on the merged one with pre_layout=1 at
-every corner keep margin in the other counts.
+rows hold S11 and gain on the merged netlist with pre_layout=1 at every corner,
+and on Magic's own netlist at tt. On Magic's own netlist S11 fails -9 dB at
+ss_hot, and the phase error with mismatch fails 6 degrees there.
 
 ## Results
 
